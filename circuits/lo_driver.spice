@@ -1,40 +1,45 @@
 .subckt lo_driver lo lo_en duty gate hold vdd_lo vss
 
 * ENABLE RECEIVER
-* minimum inverter, static
 xep lo_off lo_en vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xen lo_off lo_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfp en lo_off vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfn en lo_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * FIRST STAGE
-* NOR of lo and lo_off: lo_off high holds n1 low, so the gate sits high and both switches
-* conduct while the LO is off. The series PMOS sets the slow edge that widens the window.
-* series pair 1 um, NMOS 1 um, about 3 fF into the second stage
-xp1a n1a lo_off vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp1b n1 lo n1a vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn1 n1 lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xno n1 lo_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* balanced inverter, fan-out near 1.5 into the second stage and its duty branch
+xp1 n1 lo vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn1 n1 lo vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* SECOND STAGE WITH DUTY CONTROL
-* The duty PMOS starves only the rising n2, which leads the gate's rising edge. A lower duty
-* voltage moves that edge earlier and widens the gate's high time, about 1 ps per 10 mV at tt.
-* duty device 2 um, fixed 0.3 um path keeps the LO alive up to duty = 0.55 V
-xp2 n2 n1 n2s vdd_lo sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpd n2s duty vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpf n2s vss vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn2 n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* SECOND STAGE
+* NAND of n1 and en: en low holds n2 high, so the gate sits high and both switches conduct while
+* the LO is off. The series pull-down keeps the first stage a plain inverter, since a series
+* PMOS in front made every falling gate edge late at slow.
+* fixed pull-up 2 um alone leaves the high time at 157 to 203 ps over the corners at 2.4 GHz
+xp2 n2 n1 vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpe n2 en vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn2 n2 n1 n2s vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xne n2s en vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+
+* DUTY BRANCH
+* Extra pull-up beside the second stage, never in series with it, so the gate swings fully at
+* any duty voltage. A lower duty voltage moves the rising gate edge earlier and widens the high
+* time, by up to 110 ps at slow, 47 ps at tt and 30 ps at fast.
+xpa n2 n1 n2d vdd_lo sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpd n2d duty vdd_lo vdd_lo sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * THIRD STAGE
-* fan-out about 3 from the second stage
-xp3 n3 n2 vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xn3 n3 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* fan-out about 3 into the last stage
+xp3 n3 n2 vdd_lo vdd_lo sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xn3 n3 n2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * LAST STAGE
-* wn 5 um into 28 um of mixer switch, 7 um of servo dummy and the wire, 70 ps edges at tt
-xp4 gate n3 vdd_lo vdd_lo sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xn4 gate n3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 27 um of gate against about 95 fF of switches, dummy, sense switches and wire, fan-out near 2
+xp4 gate n3 vdd_lo vdd_lo sg13_lv_pmos w=18u l=0.13u ng=2 as=6.12p ad=3.42p ps=19.36u pd=18.76u
+xn4 gate n3 vss vss sg13_lv_nmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 
 * HOLD LEVEL
-* last stage scaled to a tenth with its input at vss, it carries only gate leakage
+* last stage scaled down with its input at vss, it carries only gate leakage
 xhp hold vss vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhn hold vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
