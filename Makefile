@@ -22,7 +22,9 @@ tables-check:
 rtl:
 	verilator --lint-only -Wall rtl/cal_controller.sv
 
+# The test target installs what the tests import, so it runs on a fresh machine.
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 receive:

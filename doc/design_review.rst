@@ -74,3 +74,64 @@ none) and the test or run that covers it.
      - The servo's amplifier is chopped at both ends, and switches on the LO phases swap each excitation
        source between the dummy and the held-on copy, so source mismatch cancels to first order.
      - reff_match_mismatch row (8 fixed seeds at tt)
+   * - The LO driver barely opens a switch at slow (ss, 1.08 V, -40 C). The gates never fall below 0.61 V
+       and mostly stay above 0.85 V, because the duty device starves the second stage in series, so both
+       switches conduct nearly all the time and the mixer gain is -8 dB.
+     - high
+     - The driver was redesigned: a NAND enable stage after a plain inverter, a duty branch beside the
+       second stage's pull-up (never in series), and a last stage at fan-out near 2. The gates swing within
+       50 mV of each rail at every corner and at any duty voltage.
+     - lo_driver_low and lo_driver_high rows (the project's own); conversion_gain and servo rows at slow;
+       the crossings in doc/runs.md
+   * - The servo misses its budget under mismatch. Over 8 seeds the mixer sits -9.0% to +13.3% from the
+       replica at tt and -73% to +10% at slow, against 1%, because 1% of Reff is a few tenths of a mV at
+       the sense nodes and the chopping did not cancel the amplifier's offset.
+     - high
+     - The residue was broken down by device group (doc/runs.md) and the servo was given an offset
+       cancellation that its sense nodes can follow.
+     - reff_match_mismatch row (the project's own); calibrated_pole_mismatch row
+   * - Switch threshold mismatch does not average over repeated units. The main switch carries about
+       2.0 mV of sigma and the half-width replica switch 2.9 mV, so the pole moves 2 to 4% at 3 sigma at
+       slow against 0.8% budgeted.
+     - high
+     - The replica's switch and the servo's held-on copy have static gates, so each unit is built as two
+       units in series, four times the gate area at the same conductance. The pole budget carries the
+       thresholds in its random line.
+     - calibrated_pole_mismatch row, whose model takes each seed's block simulations
+   * - The pole budget counted the servo residue once. With every line at its bound a seed at slow and
+       85 C lands at 1.084 MHz, and the table put code 0 at the wrong corner.
+     - medium
+     - The servo holds the mixer within 0.5% of the replica at the corners, random lines add as a root sum
+       of squares at 3 sigma, the attenuator sets the balance half an LSB low, and the total is 7.1% at
+       code 0 (slow process, 85 C).
+     - reff_match row at 0.5% (the project's own); the three calibrated-pole rows
+   * - The detector check compared a large-signal decision with a small-signal target. The stand-in
+       balanced 1.4 codes off its .ac target at tt and 4.5 codes at slow, where the held-on switch
+       compresses at the tone's 50 mV.
+     - high
+     - The detector bench takes its target from short transients of the stand-in network at the tone's
+       own level, decides at -2, -1, +1 and +2 and prints the balance in codes.
+     - detector_sign row; the project's balance row
+   * - A full-LO detector decision costs about seven CPU-hours, far beyond a CI run.
+     - high
+     - The calibration is checked in three parts that meet at the mixer nodes: the detector with a
+       held-on stand-in, the mixer against the replica, and the join in the model. One full-LO decision
+       pair at tt is a make target whose progress is recorded.
+     - detector_sign, reff rows, the calibrated-pole rows, and the full-LO record in doc/runs.md
+   * - The servo's phase margin came from an averaged model of the dummy, and read -95.5 degrees at slow
+       without saying whether the loop or the model failed.
+     - medium
+     - The phase margin is measured on transistors with the switching dummy in the loop. The averaged
+       model stays only as a cross-check under another name.
+     - servo_phase_margin row
+   * - The CPU plan did not close at the measured rates. At 2.2, 4.6 and 0.7 s of CPU a ns the old table
+       needed at least 275 core-minutes, over two hours on 2 cores.
+     - medium
+     - The receive bench runs one tone phase, aligned to the drivers' delay from a 10 ns quiet run of the
+       same deck, in place of two phases in quadrature.
+     - CPU of each testbench at tt and the CI wall time, in doc/runs.md
+   * - The test command does not set up. On a fresh machine `make test` stopped with "No module named
+       pytest", because only the CI script installed the Python packages.
+     - medium
+     - `make test` installs requirements.txt before it runs pytest.
+     - the README's two commands in a fresh clone with an empty HOME

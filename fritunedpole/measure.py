@@ -90,6 +90,33 @@ def sample_periodic(time, value, period, phase, start=None, stop=None):
 
 # TONES
 
+def falling_crossings(time, value, level):
+    """Instants where a waveform falls through a level, by linear interpolation."""
+    time, value = _clean(time, value)
+    above = value >= level
+    edges = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (value[edges] - level) / (value[edges] - value[edges + 1])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def aligned_tone_phase(time, gate, level, frequency, tone_start, edges=8):
+    """Phase in degrees of a sine tone starting at tone_start whose peak falls in the middle of the gate's
+    high window, taken as a quarter period before each falling edge.
+
+    Only the falling edges are used, because the duty control moves the rising edges alone.
+    """
+    if frequency <= 0:
+        raise MeasurementError("frequency must be positive")
+    crossings = falling_crossings(time, gate, level)
+    if crossings.size < edges:
+        raise MeasurementError(f"{crossings.size} falling edges through {level} V, {edges} needed")
+    period = 1.0 / frequency
+    angles = 2.0 * math.pi * frequency * (crossings[-edges:] - period / 4 - tone_start)
+    centre = math.atan2(np.sin(angles).mean(), np.cos(angles).mean())
+    return (90.0 - math.degrees(centre)) % 360.0
+
+
+
 def tone_amplitude(time, value, frequency, start=None):
     """Peak amplitude of one tone over whole periods, by a least-squares sine and cosine fit."""
     time, value = _clean(time, value)

@@ -25,6 +25,7 @@ RF_AMPLITUDE = 0.01               # peak, open-circuit at the 200 ohm source
 VCM = 0.30
 TONE_COMMON_MODE = 0.7
 MID_SCALE = 32
+ALIGN_PERIODS = 24                # quiet run for the drivers' delay, 10 ns
 
 
 
@@ -84,9 +85,15 @@ def calibration_path():
 
 
 def transient_deck(environment, code, phase_degrees, whole=True):
+    """The record with the tone at phase_degrees, or with phase_degrees None the short quiet run that
+    saves the switch gate for the tone's alignment."""
     vdd, vdd_lo, common = common_lines(environment)
     tone_start = LO_ENABLE_AT + TONE_START_PERIODS * LO_PERIOD
     stop = tone_start + RECORD_PERIODS * LO_PERIOD
+    amplitude = RF_AMPLITUDE
+    if phase_degrees is None:
+        stop = LO_ENABLE_AT + ALIGN_PERIODS * LO_PERIOD
+        amplitude, phase_degrees = 0.0, 0.0
     step = LO_PERIOD / STEPS_PER_PERIOD
     high = LO_PERIOD / 2 - LO_EDGE
     if whole:
@@ -106,6 +113,7 @@ def transient_deck(environment, code, phase_degrees, whole=True):
             "+ code5 code4 code3 code2 code1 code0 det_en int_rst chop strobe cmp_out vdd vdd_lo 0 fritunedpole",
         ]
         probes = "v(xdut.if_p) v(xdut.if_n) v(bb_p) v(bb_n)"
+        gate = "v(xdut.gate_p)"
     else:
         circuit = [
             calibration_path(),
@@ -113,8 +121,11 @@ def transient_deck(environment, code, phase_degrees, whole=True):
             "+ code5 code4 code3 code2 code1 code0 vdd vdd_lo 0 mixer_path",
         ]
         probes = "v(if_p) v(if_n) v(if_p) v(if_n)"
+        gate = "v(xdut.gate_p)"
+    if amplitude == 0.0:
+        probes = gate
     return "\n".join([
-        f"receive at code {code}, tone phase {phase_degrees} degrees",
+        f"receive at code {code}, tone phase {phase_degrees:.2f} degrees",
         common,
         "",
         "* LO, complementary with real edges through 50 ohm",
@@ -125,7 +136,7 @@ def transient_deck(environment, code, phase_degrees, whole=True):
         f"vlo_en lo_en 0 pulse(0 {vdd_lo} 1n 100p 100p 1 2)",
         "",
         "* RF, LNA output as a 200 ohm rsil source at the same corner",
-        f"vrf rf_source 0 sin({VCM} {RF_AMPLITUDE} {LO_HZ} {tone_start} 0 {phase_degrees})",
+        f"vrf rf_source 0 sin({VCM} {amplitude} {LO_HZ} {tone_start} 0 {phase_degrees:.4f})",
         "xrsource rf_source rf 0 rsil w=2u l=56.4u b=0",
         "",
         "* CODE IN BYPASS",
@@ -217,25 +228,27 @@ def fit_transient(folder):
     return gain / RF_AMPLITUDE, pole
 
 
+def aligned_phase(code, folder, environment, whole=True):
+    """Tone phase that puts the RF peak in the middle of the switch's window, from a short quiet run."""
+    run = Path(folder) / f"{'whole' if whole else 'path'}_code{code}_align"
+    run_deck(run, "align", transient_deck(environment, code, None, whole), "transient done")
+    data = np.loadtxt(run / "step.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] < 100:
+        raise BenchError(f"{run / 'step.txt'} holds no usable gate record")
+    vdd_lo = float(environment["SIGNOFF_VDD_LO"])
+    tone_start = LO_ENABLE_AT + TONE_START_PERIODS * LO_PERIOD
+    return measure.aligned_tone_phase(data[:, 0], data[:, 1], vdd_lo / 2, LO_HZ, tone_start)
+
+
 def mixer_fit(code, folder, environment=None, whole=True):
-    """Gain and pole of the mixer at one code: two runs with the tone in phase and in quadrature."""
+    """Gain and pole of the mixer at one code, with the tone aligned to the drivers' delay."""
     environment = environment or corner_environment()
     folder = Path(folder)
-    phases = (0, 90)
-    name = "whole" if whole else "path"
-    runs = [folder / f"{name}_code{code}_phase{phase}" for phase in phases]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_deck, run, "step", transient_deck(environment, code, phase, whole),
-                            "transient done") for run, phase in zip(runs, phases)]
-        for job in jobs:
-            job.result()
-    fits = [fit_transient(run) for run in runs]
-    gains = np.array([gain for gain, _ in fits])
-    poles = np.array([pole for _, pole in fits])
-    weights = gains ** 2
-    if weights.sum() <= 0:
-        raise BenchError("neither tone phase gave a step at the mixer outputs")
-    return float(math.hypot(*gains)), float((poles * weights).sum() / weights.sum()), fits
+    phase = aligned_phase(code, folder, environment, whole)
+    run = folder / f"{'whole' if whole else 'path'}_code{code}"
+    run_deck(run, "step", transient_deck(environment, code, phase, whole), "transient done")
+    gain, pole = fit_transient(run)
+    return abs(gain), pole, phase
 
 
 def mixer_pole(code, folder):
@@ -268,10 +281,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--searched-code", action="store_true",
                         help="rejection at the code whose fitted pole lies nearest 1 MHz")
+    parser.add_argument("--path-pole", action="store_true",
+                        help="untrimmed pole at mid-scale on the calibration path and its target code")
     arguments = parser.parse_args()
     try:
         environment = corner_environment()
         folder = Path(environment["SIGNOFF_DIR"])
+        if arguments.path_pole:
+            gain, pole, phase = mixer_fit(MID_SCALE, folder, environment, whole=False)
+            code = measure.target_code(pole, MID_SCALE)
+            print(f"calibration path at code {MID_SCALE}: mixer gain {gain:.4f}, tone phase {phase:.1f} degrees")
+            print(f"pole_mhz = {pole / 1e6:.4f}")
+            # The bank law unclamped, so a target beyond either end shows as a code below 0 or above 63.
+            exact = measure.bank_capacitance(MID_SCALE) * pole / measure.TARGET_POLE_HZ - measure.BANK_FIXED_UNITS
+            print(f"target_code = {code}")
+            print(f"exact_code = {exact:.2f}")
+            print(f"codes_to_spare = {min(exact, measure.BANK_TOP_CODE - exact):.2f}")
+            return 0
         with ThreadPoolExecutor(max_workers=1) as pool:
             biquad_job = pool.submit(biquad_response, folder, environment)
             if arguments.searched_code:
@@ -285,10 +311,9 @@ def main():
                 code = MID_SCALE
             # The rejection takes its pole from the calibration path too, which costs a third of the
             # whole circuit's CPU and carries the same mixer, drivers, servo, banks and input load.
-            gain, pole, fits = mixer_fit(code, folder, environment, whole=not arguments.searched_code)
+            gain, pole, phase = mixer_fit(code, folder, environment, whole=not arguments.searched_code)
             frequency, biquad = biquad_job.result()
-        for phase, (phase_gain, phase_pole) in zip((0, 90), fits):
-            print(f"phase {phase}: mixer gain {phase_gain:.4f}, pole {phase_pole / 1e6:.4f} MHz")
+        print(f"tone phase {phase:.1f} degrees, aligned to the falling edge of gate_p")
         found = report("calibration path" if arguments.searched_code else "whole circuit", code, gain, pole,
                        frequency, biquad)
         if arguments.searched_code:

@@ -223,3 +223,51 @@ def test_target_code_clamps_and_rejects():
         measure.target_code(-1.0, 32)
     with pytest.raises(measure.MeasurementError):
         measure.target_code(1e6, 64)
+
+
+# TONE ALIGNMENT
+
+def gate_wave(delay, frequency=2.4e9, periods=30, steps=80):
+    """Square gate, high from delay to delay + half a period in every period, with 20 ps edges."""
+    period = 1 / frequency
+    time = np.arange(0, periods * period, period / steps)
+    position = ((time - delay) % period) / period
+    edge = 20e-12 / period
+    rising = np.clip(position / edge, 0, 1)
+    falling = np.clip((position - 0.5) / edge, 0, 1)
+    return time, 1.2 * (rising - falling)
+
+
+def test_aligned_tone_peaks_in_the_middle_of_the_window():
+    frequency, delay, tone_start = 2.4e9, 61e-12, 10e-9
+    time, gate = gate_wave(delay, frequency)
+    phase = measure.aligned_tone_phase(time, gate, 0.6, frequency, tone_start)
+    period = 1 / frequency
+    # the window runs from delay + 10 ps to delay + period/2 + 10 ps at half swing
+    centre = delay + period / 4 + 10e-12
+    tone = math.sin(2 * math.pi * frequency * (centre - tone_start) + math.radians(phase))
+    assert tone == pytest.approx(1.0, abs=1e-3)
+
+
+def test_aligned_tone_follows_the_delay():
+    frequency = 2.4e9
+    early = measure.aligned_tone_phase(*gate_wave(40e-12, frequency), 0.6, frequency, 0.0)
+    late = measure.aligned_tone_phase(*gate_wave(90e-12, frequency), 0.6, frequency, 0.0)
+    # 50 ps later at 2.4 GHz is 43.2 degrees less of tone phase
+    assert (early - late) % 360 == pytest.approx(43.2, abs=0.1)
+
+
+def test_aligned_tone_is_not_half_a_period_off():
+    frequency = 2.4e9
+    time, gate = gate_wave(0.0, frequency)
+    inverted = measure.aligned_tone_phase(time, 1.2 - gate, 0.6, frequency, 0.0)
+    upright = measure.aligned_tone_phase(time, gate, 0.6, frequency, 0.0)
+    assert (inverted - upright) % 360 == pytest.approx(180, abs=0.1)
+
+
+def test_aligned_tone_fails_without_edges():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(measure.MeasurementError):
+        measure.aligned_tone_phase(time, np.full_like(time, 1.2), 0.6, 2.4e9, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.aligned_tone_phase(time, np.full_like(time, np.nan), 0.6, 2.4e9, 0.0)
