@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl test receive detector-stand-in signoff clean
+.PHONY: all build tables tables-check rtl layout layout-pictures test receive detector-stand-in signoff clean
 
 all: build test
 
-build: tables-check rtl
+build: tables-check rtl layout
 
 tables:
 	$(PYTHON) tables/gmid.py --out tables
@@ -21,6 +21,12 @@ tables-check:
 
 rtl:
 	verilator --lint-only -Wall rtl/cal_controller.sv
+
+layout:
+	$(PYTHON) layout/core.py --out build/layout
+
+layout-pictures: layout
+	$(PYTHON) layout/plot.py --gds build/layout --out doc/layout
 
 test:
 	$(PYTHON) -m pytest -q tests
