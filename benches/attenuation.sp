@@ -1,8 +1,4 @@
-ratio of the attenuator at the 1 MHz tone, differential output over differential input, into the replica's injection cell
-
-vdd vdd 0 {vdd}
-vvcm vcm 0 0.3
-iinj ib 0 10u
+ratio of the attenuator at the 1 MHz tone, differential output over differential input
 
 * TONE, THROUGH 50 OHM
 vtone_p source_p 0 dc 0.7 ac 0.5
@@ -11,9 +7,12 @@ xrs_p source_p in_p 0 rsil w=2u l=14u b=0
 xrs_n source_n in_n 0 rsil w=2u l=14u b=0
 
 xatt in_p in_n out_p out_n 0 attenuator
-xinject out_p out_n rep_p rep_n vdd ib vdd 0 injection
-xrr_p rep_p vcm 0 rsil w=2u l=112.8u b=0
-xrr_n rep_n vcm 0 rsil w=2u l=112.8u b=0
+
+* LOAD
+* The replica's injection cell measured 17.5 fF on each input at 1 MHz (tt and slow, schematic),
+* so a kit MIM of that size stands in for it and keeps this row on the attenuator alone.
+xload_p out_p 0 cap_cmim w=3.42u l=3.42u
+xload_n out_n 0 cap_cmim w=3.42u l=3.42u
 
 .control
 save v(in_p) v(in_n) v(out_p) v(out_n)

@@ -32,11 +32,6 @@ cw_gate_p gate_p vss 25f
 cw_gate_n gate_n vss 25f
 cw_hold hold vss 10f
 cw_duty duty vss 5f
-cw_rf rf vss 20f
-cw_if_p if_p vss 60f
-cw_if_n if_n vss 60f
-cw_rep_p rep_p vss 15f
-cw_rep_n rep_n vss 15f
 cw_bb_p bb_p vss 10f
 cw_bb_n bb_n vss 10f
 cw_square_p square_p vss 5f

@@ -383,7 +383,7 @@ def cap_bank():
     nets = ["vss"] + [f"bot{k}" for k in range(BANK_BITS)]
     # one Metal4 column line a net under each array column
     line_x = {net: 6.0 + 7.0 * i for i, net in enumerate(nets)}
-    line_width = 2.0
+    line_width = 1.0
     drops, tops = [], []
     for column in range(size):
         deepest = {"vss": size - 1}
@@ -419,7 +419,7 @@ def cap_bank():
         if (row, column + 1) in active:
             box(cell, METAL[6], x0 + 30.0, y0 + 20.0, x0 + BANK_PITCH + 30.0, y0 + 40.0)
         if (row + 1, column) in active:
-            box(cell, METAL[6], x0 + 20.0, y0 - BANK_PITCH + 30.0, x0 + 40.0, y0 + 30.0)
+            box(cell, METAL[6], x0 + 51.0, y0 - BANK_PITCH + 30.0, x0 + 60.0, y0 + 30.0)
     first = min(active)
     label(cell, 6, "top", first[1] * BANK_PITCH + 30.0, -(first[0] + 1) * BANK_PITCH + 30.0)
 

@@ -29,11 +29,8 @@ STYLE = {
 def draw(gds, png, width_inches):
     library = gdstk.read_gds(gds)
     top = library.top_level()[0]
-    polygons = {}
-    for polygon in top.get_polygons():
-        key = (polygon.layer, polygon.datatype)
-        if key in STYLE:
-            polygons.setdefault(key, []).append(polygon.points)
+    polygons = {key: [polygon.points for polygon in top.get_polygons(layer=key[0], datatype=key[1])]
+                for key in STYLE}
     (x0, y0), (x1, y1) = top.bounding_box()
     height = width_inches * (y1 - y0) / (x1 - x0)
     figure, axes = plt.subplots(figsize=(width_inches, min(max(height, 2.0), 12.0)))
