@@ -168,9 +168,10 @@ def cmim(cell, x, y, width, length):
 
 
 # WIRING
-def channel(cell, pins, edge, upward, nets, spine=None, track=TRACK, pitch=TRACK_PITCH):
+def channel(cell, pins, edge, upward, nets, spine=None, track=TRACK, pitch=TRACK_PITCH, reach=None):
     """One Metal2 track a net beyond edge, each pin joined to its net's track by a stub on its own metal.
-    Tracks reach left to the spine's x when one is given. Returns {net: track centre y}."""
+    Tracks reach left to the spine's x when one is given, and with reach, to that x without a via.
+    Returns {net: track centre y}."""
     rows = {}
     sign = 1 if upward else -1
     for k, net in enumerate(nets):
@@ -187,6 +188,8 @@ def channel(cell, pins, edge, upward, nets, spine=None, track=TRACK, pitch=TRACK
         xs = [pin.x for pin in pins if pin.net == net]
         if spine and net in spine:
             xs.append(spine[net])
+        if reach and net in reach:
+            xs.append(reach[net] + 0.3)
         left, right = min(xs) - 0.3, max(xs) + 0.3
         box(cell, METAL[2], left, centre - track / 2, right, centre + track / 2)
         if spine and net in spine:
@@ -278,7 +281,10 @@ def divider_order():
 
 
 def attenuator():
+    """The divider and its capacitors are drawn as one block and turned upright beside the lattice, whose
+    575 um bars set the cell's height."""
     cell = gdstk.Cell("attenuator")
+    block = gdstk.Cell("attenuator_divider")
     width, length = DIVIDER_RES
     pitch = width + 1.0
 
@@ -288,21 +294,62 @@ def attenuator():
     chain += [f"n{i}" for i in range(1, DIVIDER_ARM)] + ["in_n"]
     units = {"p": list(range(DIVIDER_ARM)), "m": list(range(DIVIDER_ARM, DIVIDER_ARM + DIVIDER_MIDDLE)),
              "n": list(range(DIVIDER_ARM + DIVIDER_MIDDLE, 2 * DIVIDER_ARM + DIVIDER_MIDDLE))}
-    order = divider_order()
     upper, lower = [], []
-    x = 0.0
-    for position, kind in enumerate(order):
+    for position, kind in enumerate(divider_order()):
         unit = units[kind].pop(0)
         first, second = chain[unit], chain[unit + 1]
         bottom, top = (second, first) if unit % 2 == 0 else (first, second)
-        found = rsil(cell, x, 0.0, width, length, bottom, top)
+        found = rsil(block, position * pitch, 0.0, width, length, bottom, top)
         lower.append(found[0])
         upper.append(found[1])
-        x += pitch
+
+    # cross capacitors below the divider's lower channel
+    exits = ["out_p", "d_n", "d_p", "out_n"]      # each output beside the opposite side only
+    lower_nets = sorted({p.net for p in lower}, key=chain.index) + exits
+    cap_pins = []
+    cap_w, cap_l = LATTICE_CAP
+    cap_top = -0.33 - 0.5 - len(lower_nets) * TRACK_PITCH - 4.0
+    cx = 0.0
+    for top_net, bottom_net in (("out_p", "d_n"), ("out_n", "d_p")):
+        y0 = cap_top - cap_l - 0.6
+        cmim(block, cx, y0, cap_w, cap_l)
+        # top plate: TopMetal1 out to a TopVia1 landing off the plate
+        box(block, METAL[6], cx + 4.0, y0 + cap_l - 3.0, cx + 7.0, cap_top + 3.4)
+        box(block, METAL[5], cx + 4.5, cap_top + 1.5, cx + 6.5, cap_top + 3.0)
+        cuts(block, VIA[5], cx + 4.6, cap_top + 1.6, cx + 6.4, cap_top + 2.9, 0.42, 0.42)
+        stack(block, cx + 5.5, cap_top + 2.25, 3, 5, width=2.0, height=1.5)
+        cap_pins.append(Pin(cx + 5.5, cap_top + 3.0, top_net, metal=3, width=0.4))
+        # bottom plate
+        stack(block, cx + 20.0, cap_top + 0.3, 3, 5, width=2.0, height=0.9)
+        box(block, METAL[5], cx + 19.0, y0 + cap_l, cx + 21.0, cap_top + 0.75)
+        cap_pins.append(Pin(cx + 20.0, cap_top + 0.75, bottom_net, metal=3, width=0.4))
+        cx += cap_w + 10.0
+
+    # The block is turned by 90 degrees, so its lower channel runs upright and its x is the cell's y.
+    # Each net that leaves for the lattice reaches down to its own track of the lattice's channel, the
+    # nearest track taking the rightmost line, so that no two lines cross on Metal2.
+    lattice_nets = ["lp2", "ln2"] + exits[::-1]
+    lattice_edge = -0.33
+    track_y = {net: lattice_edge - (0.5 + TRACK / 2 + k * TRACK_PITCH) for k, net in enumerate(lattice_nets)}
+    spine = {"d_p": -0.8, "d_n": -1.4}
+    reach = {net: track_y[net] - TRACK / 2 for net in exits}
+    upper_nets = sorted({p.net for p in upper}, key=chain.index)
+    top_rows = channel(block, upper, length + 0.33, True, upper_nets, spine)
+    bottom_rows = channel(block, lower + cap_pins, -0.33, False, lower_nets, spine, reach=reach)
+    spines(block, spine, [top_rows, bottom_rows])
+    found = tap(block, -2.5, 2.0, 0.78, 3.0, "vss")           # the resistor bodies' substrate tie
+    vss = channel(block, [found], 2.0, False, ["vss"])
+
+    (_, low), (_, high) = block.bounding_box()
+    turn = high + 1.0
+    cell.add(gdstk.Reference(block, (turn, 0.0), rotation=math.pi / 2))
+    for net in ("in_p", "in_n"):
+        label(cell, 2, net, turn - top_rows[net], LEFT[(block.name, net, snap(top_rows[net]))] + 0.15)
+    label(cell, 2, "vss", turn - vss["vss"], found.x)
 
     # lattice, p n n p p n n p
     lat_width, lat_length = LATTICE_RES
-    x += 4.0
+    x = turn - low + 3.0
     lattice_up, lattice_down = [], []
     sides = {"p": ["d_p", "lp1", "lp2", "lp3", "out_p"], "n": ["d_n", "ln1", "ln2", "ln3", "out_n"]}
     for k in range(LATTICE_RES_COUNT):
@@ -313,40 +360,11 @@ def attenuator():
             lattice_down.append(found[0])
             lattice_up.append(found[1])
             x += lat_width + 1.5
-
-    # cross capacitors below the bottom channel
-    cap_pins = []
-    cap_w, cap_l = LATTICE_CAP
-    lower_nets = sorted({p.net for p in lower}, key=chain.index) + ["d_p", "d_n", "lp2", "ln2", "out_p", "out_n"]
-    cap_top = -0.33 - 0.5 - len(lower_nets) * TRACK_PITCH - 4.0
-    cx = 32 * pitch    # under the divider's right end, near the lattice
-    for top_net, bottom_net in (("out_p", "d_n"), ("out_n", "d_p")):
-        y0 = cap_top - cap_l - 0.6
-        cmim(cell, cx, y0, cap_w, cap_l)
-        # top plate: TopMetal1 out to a TopVia1 landing off the plate
-        box(cell, METAL[6], cx + 4.0, y0 + cap_l - 3.0, cx + 7.0, cap_top + 3.4)
-        box(cell, METAL[5], cx + 4.5, cap_top + 1.5, cx + 6.5, cap_top + 3.0)
-        cuts(cell, VIA[5], cx + 4.6, cap_top + 1.6, cx + 6.4, cap_top + 2.9, 0.42, 0.42)
-        stack(cell, cx + 5.5, cap_top + 2.25, 3, 5, width=2.0, height=1.5)
-        cap_pins.append(Pin(cx + 5.5, cap_top + 3.0, top_net, metal=3, width=0.4))
-        # bottom plate
-        stack(cell, cx + 20.0, cap_top + 0.3, 3, 5, width=2.0, height=0.9)
-        box(cell, METAL[5], cx + 19.0, y0 + cap_l, cx + 21.0, cap_top + 0.75)
-        cap_pins.append(Pin(cx + 20.0, cap_top + 0.75, bottom_net, metal=3, width=0.4))
-        cx += cap_w + 10.0
-
-    spine = {"d_p": -4.0, "d_n": -5.0}
-    upper_nets = sorted({p.net for p in upper}, key=chain.index)
-    top_rows = channel(cell, upper, length + 0.33, True, upper_nets, spine)
-    bottom_rows = channel(cell, lower + lattice_down + cap_pins, -0.33, False, lower_nets, spine)
+    lines = {net: turn - bottom_rows[net] - TRACK / 2 for net in exits}
+    rows = channel(cell, lattice_down, lattice_edge, False, lattice_nets, reach=lines)
     channel(cell, lattice_up, lat_length + 0.33, True, ["lp1", "ln1", "lp3", "ln3"])
-    spines(cell, spine, [top_rows, bottom_rows])
-    ports(cell, top_rows, ["in_p", "in_n"])
-    ports(cell, bottom_rows, ["out_p", "out_n"])
-    # the substrate tie of the resistor bodies
-    found = tap(cell, -2.5, 2.0, 0.78, 3.0, "vss")
-    vss = channel(cell, [found], 2.0, False, ["vss"], track=TRACK)
-    label(cell, 2, "vss", found.x, vss["vss"])
+    for net in ("out_p", "out_n"):
+        label(cell, 2, net, lines[net] + 0.3, rows[net])
     return cell
 
 
