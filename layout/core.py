@@ -27,6 +27,7 @@ BANK_BITS = 6
 BANK_SWITCH_FINGER = 5.0           # one finger a unit
 BANK_ARRAY = 10                    # inner array side, ringed by dummies
 BANK_PITCH = 66.0
+BANK_RING = 16.0                   # width of the ring's dummy strips
 RECEIVER = {"inverter": (1.0, 0.5), "buffer": (2.0, 1.0)}   # pmos w, nmos w
 
 # LAYERS
@@ -398,20 +399,31 @@ def cap_bank():
     cell = gdstk.Cell("cap_bank")
     plan = bank_plan()
     size = BANK_ARRAY + 2
+    gap = BANK_PITCH - BANK_BIT_CAP[0]
     nets = ["vss"] + [f"bot{k}" for k in range(BANK_BITS)]
+
+    def place(row, column):
+        """Lower left and size of the MIM at a position; the ring's dummies are narrow strips."""
+        w = BANK_RING if column in (0, size - 1) else BANK_BIT_CAP[0]
+        l = BANK_RING if row in (0, size - 1) else BANK_BIT_CAP[1]
+        x0 = 0.0 if column == 0 else BANK_RING + gap + (column - 1) * BANK_PITCH
+        top = 0.0 if row == 0 else -(BANK_RING + gap + (row - 1) * BANK_PITCH)
+        return x0, top - l, w, l
+
     # one Metal4 column line a net under each array column
     line_x = {net: 6.0 + 7.0 * i for i, net in enumerate(nets)}
     line_width = 1.0
     drops, tops = [], []
     for column in range(size):
-        deepest = {"vss": size - 1}
+        deepest = {}
         for row in range(size):
-            x0, y0 = column * BANK_PITCH, -(row + 1) * BANK_PITCH
+            x0, y0, w, l = place(row, column)
             inner = 0 < row < size - 1 and 0 < column < size - 1
             kind = plan[(row - 1, column - 1)] if inner else "dummy"
             net = "vss" if kind in ("dummy", "fixed") else f"bot{kind}"
-            deepest[net] = row
-            w, l = BANK_FIXED_CAP if kind == "fixed" else BANK_BIT_CAP
+            deepest[net] = y0 + l - 13.0
+            if kind == "fixed":
+                w, l = BANK_FIXED_CAP
             cmim(cell, x0, y0, w, l)
             lx = x0 + line_x[net]
             cuts(cell, VIA[4], lx - line_width / 2 + 0.1, y0 + l - 12.0, lx + line_width / 2 - 0.1, y0 + l - 2.0,
@@ -424,22 +436,22 @@ def cap_bank():
             else:
                 tops.append((row, column))
         # each column line ends at the last unit that it serves, to keep the bottom plates' load low
-        for net, row in deepest.items():
-            lx = column * BANK_PITCH + line_x[net]
-            box(cell, METAL[4], lx - line_width / 2, -(row + 1) * BANK_PITCH + BANK_BIT_CAP[1] - 13.0,
-                lx + line_width / 2, 0.0)
+        x0 = place(0, column)[0]
+        for net, bottom in deepest.items():
+            lx = x0 + line_x[net]
+            box(cell, METAL[4], lx - line_width / 2, bottom, lx + line_width / 2, 0.0)
             drops.append(Pin(lx, 0.0, net, metal=4, width=line_width))
 
     # top plates joined across every gap between two active units
     active = set(tops)
     for row, column in active:
-        x0, y0 = column * BANK_PITCH, -(row + 1) * BANK_PITCH
+        x0, y0, _, _ = place(row, column)
         if (row, column + 1) in active:
             box(cell, METAL[6], x0 + 30.0, y0 + 20.0, x0 + BANK_PITCH + 30.0, y0 + 40.0)
         if (row + 1, column) in active:
             box(cell, METAL[6], x0 + 51.0, y0 - BANK_PITCH + 30.0, x0 + 60.0, y0 + 30.0)
-    first = min(active)
-    label(cell, 6, "top", first[1] * BANK_PITCH + 30.0, -(first[0] + 1) * BANK_PITCH + 30.0)
+    x0, y0, _, _ = place(*min(active))
+    label(cell, 6, "top", x0 + 30.0, y0 + 30.0)
 
     spine = {net: -3.0 - 1.0 * i for i, net in enumerate(
         nets + [f"g{k}" for k in range(BANK_BITS)] + [f"nb{k}" for k in range(BANK_BITS)]
