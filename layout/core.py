@@ -215,24 +215,28 @@ def ports(cell, rows, names):
 # CELLS
 def mixer_core():
     cell = gdstk.Cell("mixer_core")
-    pitch, x, pins, taps = 1.4, 0.0, [], []
+    # The n units are drawn upside down, so each side's gate line and output see the same wiring.
+    pitch, x, pins = 1.4, 0.0, []
     for i in range(MIXER_UNITS):
         if i == MIXER_UNITS // 2:
-            taps.append(tap(cell, x, 0.0, 0.78, MIXER_UNIT_W, "vss"))
+            found = tap(cell, x, 0.0, 0.78, MIXER_UNIT_W, "vss")
+            pins += [found, Pin(found.x, MIXER_UNIT_W - 0.03, "vss")]
             x += pitch
-        for drain, gate in (("if_p", "gate_p"), ("if_n", "gate_n")):
-            found, _ = mos(cell, x, 0.0, MIXER_UNIT_W, 1, [drain, "rf"] if i % 2 == 0 else ["rf", drain], gate)
+        for drain, gate, up in (("if_p", "gate_p", True), ("if_n", "gate_n", False)):
+            found, _ = mos(cell, x, 0.0, MIXER_UNIT_W, 1, [drain, "rf"] if i % 2 == 0 else ["rf", drain], gate,
+                           gate_up=up)
             pins += found
             x += pitch
-    taps += [tap(cell, -2.0, 0.0, 0.78, MIXER_UNIT_W, "vss"), tap(cell, x + 0.6, 0.0, 0.78, MIXER_UNIT_W, "vss")]
-    top = MIXER_UNIT_W + 0.46
-    # the two gate lines apart, and rf between the outputs, to keep their coupling low
-    gates = channel(cell, [p for p in pins if p.net.startswith("gate")], top, True, ["gate_p", "gate_n"],
-                    pitch=2.0)
-    lines = channel(cell, [p for p in pins if not p.net.startswith("gate")] + taps, 0.0, False,
-                    ["if_p", "rf", "if_n", "vss"], pitch=1.2)
-    ports(cell, gates, ["gate_p", "gate_n"])
-    ports(cell, lines, ["rf", "if_p", "if_n", "vss"])
+    pins += [tap(cell, -2.0, 0.0, 0.78, MIXER_UNIT_W, "vss"),
+             tap(cell, x + 0.6, 0.0, 0.78, MIXER_UNIT_W, "vss", pin_up=True)]
+    spine = {"rf": -3.0, "vss": -4.0}
+    upper = channel(cell, [p for p in pins if p.y > MIXER_UNIT_W / 2], MIXER_UNIT_W + 0.46, True,
+                    ["rf", "gate_p", "if_n", "vss"], spine, pitch=1.2)
+    lower = channel(cell, [p for p in pins if p.y < MIXER_UNIT_W / 2], -0.46, False,
+                    ["rf", "gate_n", "if_p", "vss"], spine, pitch=1.2)
+    spines(cell, spine, [upper, lower])
+    ports(cell, upper, ["gate_p", "if_n", "rf", "vss"])
+    ports(cell, lower, ["gate_n", "if_p"])
     return cell
 
 
