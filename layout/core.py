@@ -1,5 +1,3 @@
-"""Draws mixer_core, replica, attenuator and cap_bank of the IHP SG13G2 core, each as its own top cell."""
-
 import argparse
 import math
 from pathlib import Path
@@ -12,8 +10,7 @@ MIXER_UNIT_W = 1.75
 MIXER_UNITS = 16                   # a side
 REPLICA_UNIT_W = 1.75
 REPLICA_PAIRS = 16                 # a side, two units in series each
-REPLICA_RES = (2.0, 56.4)          # rsil w, l
-REPLICA_RES_COUNT = 2              # a side, in series
+REPLICA_RES = (2.0, 56.4)          # rsil w, l, two in series a side
 DIVIDER_RES = (2.0, 20.0)
 DIVIDER_ARM = 6                    # units in each outer arm
 DIVIDER_MIDDLE = 30
@@ -31,7 +28,7 @@ BANK_RING = 16.0                   # width of the ring's dummy strips
 RECEIVER = {"inverter": (1.0, 0.5), "buffer": (2.0, 1.0)}   # pmos w, nmos w
 
 # LAYERS
-ACTIV, GATPOLY, CONT, PSD, NWELL, SUBSTRATE = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (40, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
@@ -92,27 +89,28 @@ class Pin:
 def mos(cell, x, y, width, fingers, diffusions, gate, gate_up=True, pmos=False):
     """A MOS of equal fingers at x, y (lower left of Activ). diffusions holds fingers + 1 nets, None for an
     inner node. Gates are contacted on one side and source and drain leave on the other, as pins."""
-    length = 0.30 + 0.51 * fingers if MOS_L == 0.13 else None
+    pitch = 0.38 + MOS_L
+    length = 0.30 + pitch * fingers
+    pad = max(0.30, MOS_L)
     box(cell, ACTIV, x, y, x + length, y + width)
     pins = []
     for i, net in enumerate(diffusions):
-        centre = x + 0.15 + 0.51 * i
+        centre = x + 0.15 + pitch * i
         cuts(cell, CONT, centre - 0.08, y + 0.07, centre + 0.08, y + width - 0.07, 0.16, 0.18)
         box(cell, METAL[1], centre - STUB / 2, y, centre + STUB / 2, y + width)
         if net is not None:
             pins.append(Pin(centre, y if gate_up else y + width, net))
     for i in range(fingers):
-        left = x + 0.34 + 0.51 * i
-        centre = left + 0.065
+        left = x + 0.34 + pitch * i
+        centre = left + MOS_L / 2
+        box(cell, GATPOLY, left, y - 0.18, left + MOS_L, y + width + 0.18)
         if gate_up:
-            box(cell, GATPOLY, left, y - 0.18, left + 0.13, y + width + 0.18)
-            box(cell, GATPOLY, centre - 0.15, y + width + 0.18, centre + 0.15, y + width + 0.48)
+            box(cell, GATPOLY, centre - pad / 2, y + width + 0.18, centre + pad / 2, y + width + 0.48)
             box(cell, CONT, centre - 0.08, y + width + 0.25, centre + 0.08, y + width + 0.41)
             box(cell, METAL[1], centre - 0.13, y + width + 0.20, centre + 0.13, y + width + 0.46)
             pins.append(Pin(centre, y + width + 0.46, gate))
         else:
-            box(cell, GATPOLY, left, y - 0.18, left + 0.13, y + width + 0.18)
-            box(cell, GATPOLY, centre - 0.15, y - 0.48, centre + 0.15, y - 0.18)
+            box(cell, GATPOLY, centre - pad / 2, y - 0.48, centre + pad / 2, y - 0.18)
             box(cell, CONT, centre - 0.08, y - 0.41, centre + 0.08, y - 0.25)
             box(cell, METAL[1], centre - 0.13, y - 0.46, centre + 0.13, y - 0.20)
             pins.append(Pin(centre, y - 0.46, gate))
@@ -258,8 +256,7 @@ def replica():
     # rsil copies of the source, p n n p
     width, length = REPLICA_RES
     heads, tops = [], []
-    order = [("p", 0), ("n", 0), ("n", 1), ("p", 1)] if REPLICA_RES_COUNT == 2 else None
-    for side, k in order:
+    for side, k in (("p", 0), ("n", 0), ("n", 1), ("p", 1)):
         bottom = f"mid_{side}" if k == 0 else "vcm"
         found = rsil(cell, x, 0.0, width, length, bottom, f"end_{side}")
         heads.append(found[0])
@@ -486,10 +483,9 @@ def cap_bank():
             upper += [p for p in found if p.net == gate]
             x += length + 0.8
     lower.append(tap(cell, x, row_y, 0.78, BANK_SWITCH_FINGER, "vss"))
-    row_right = x + 0.78
     source_rows = channel(cell, lower, row_y, False, switch_nets, spine)
-    gate_nets = [f"g{k}" for k in range(BANK_BITS)] + [f"b{k}" for k in range(BANK_BITS)] + \
-                [f"nb{k}" for k in range(BANK_BITS)]
+    gate_nets = ([f"g{k}" for k in range(BANK_BITS)] + [f"b{k}" for k in range(BANK_BITS)]
+                 + [f"nb{k}" for k in range(BANK_BITS)])
     gate_rows = channel(cell, upper, row_y + BANK_SWITCH_FINGER + 0.46, True, gate_nets, spine)
 
     # receivers' pmos, gates down, in one well
@@ -507,9 +503,10 @@ def cap_bank():
             upper += [p for p in found if p.net != gate]
             x += length + 1.0
     upper.append(tap(cell, x + 0.5, pmos_y, 1.0, 1.0, "vdd_lo", well=True, pin_up=True))
-    box(cell, NWELL, well_left, pmos_y - 1.2, x + 2.0, pmos_y + 2.4)
+    tallest = max(pmos_width for pmos_width, _ in RECEIVER.values())
+    box(cell, NWELL, well_left, pmos_y - 1.2, x + 2.0, pmos_y + tallest + 0.4)
     pgate_rows = channel(cell, lower, pmos_y - 0.46, False, pgate_nets, spine)
-    drain_rows = channel(cell, upper, pmos_y + 2.0, True, [f"nb{k}" for k in range(BANK_BITS)]
+    drain_rows = channel(cell, upper, pmos_y + tallest, True, [f"nb{k}" for k in range(BANK_BITS)]
                          + [f"g{k}" for k in range(BANK_BITS)] + ["vdd_lo"], spine)
     spines(cell, spine, [drop_rows, source_rows, gate_rows, pgate_rows, drain_rows])
     ports(cell, gate_rows, [f"b{k}" for k in range(BANK_BITS)])

@@ -1,5 +1,3 @@
-"""Draws each cell of the core's GDS as a PNG of its main layers."""
-
 import argparse
 from pathlib import Path
 
