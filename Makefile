@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl test receive detector-stand-in signoff clean
+.PHONY: all build tables tables-check rtl packages layout layout-pictures test receive detector-stand-in signoff clean
 
 all: build test
 
-build: tables-check rtl
+build: tables-check rtl layout
 
 tables:
 	$(PYTHON) tables/gmid.py --out tables
@@ -22,15 +22,24 @@ tables-check:
 rtl:
 	verilator --lint-only -Wall rtl/cal_controller.sv
 
-# The test target installs what the tests import, so it runs on a fresh machine.
-test:
+# Python packages that the tests, the layout script and the benches import, so that every target below
+# runs on a fresh machine.
+packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+layout: packages
+	$(PYTHON) layout/core.py --out build/layout
+
+layout-pictures: layout
+	$(PYTHON) layout/plot.py --gds build/layout --out doc/layout
+
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-receive:
+receive: layout
 	signoff sim $(CONFIG) receive --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
