@@ -77,9 +77,6 @@ def calibration_path():
         "xtie6 vdd ib_sq vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "cw_gate_p gate_p vss 25f",
         "cw_gate_n gate_n vss 25f",
-        "cw_rf rf vss 20f",
-        "cw_if_p if_p vss 60f",
-        "cw_if_n if_n vss 60f",
         ".ends",
     ])
 
