@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl test receive detector-stand-in signoff clean
+.PHONY: all build tables tables-check rtl test receive detector detector-full-lo signoff clean
 
 all: build test
 
@@ -34,5 +34,10 @@ signoff:
 clean:
 	rm -rf build
 
-detector-stand-in:
-	signoff sim $(CONFIG) detector_stand_in --corner $(CORNER)
+detector:
+	signoff sim $(CONFIG) detector --corner $(CORNER)
+
+# The decision pair with the LO running takes several CPU-hours a decision, so it is a recorded run
+# outside CI. Its configuration holds the one testbench and the locked limits.
+detector-full-lo:
+	signoff sim records/full_lo.toml detector --corner tt

@@ -16,20 +16,25 @@ xpg2 vg vg vg1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u 
 xng1 vg vg vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * INPUT COUPLING
-* cap_cmim 36 um square, 1.9 pF, against 0.2 pF of cell gate
-xcmp main_p gmp cap_cmim w=36u l=36u
-xcmn main_n gmn cap_cmim w=36u l=36u
-xcrp rep_p grp cap_cmim w=36u l=36u
-xcrn rep_n grn cap_cmim w=36u l=36u
-* 2.3 Mohm leakers put the high-pass corner near 35 kHz and swamp the gate leakage
-xlmp gmp vdd vg vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlmn gmn vdd vg vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlrp grp vdd vg vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlrn grn vdd vg vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* cap_cmim 51 um square, 3.9 pF, some 200 times the 20 fF of each gate node. At every chopper edge
+* a gate node carries the common mode of one input over to the other input's coupling node, and the
+* cells read a few tens of uV of common-mode difference as one LSB. The held-on switches leave a
+* 2 MHz common mode of 2 to 4 mV at slow that differs between main and replica.
+xcmp main_p gmp cap_cmim w=51u l=51u
+xcmn main_n gmn cap_cmim w=51u l=51u
+xcrp rep_p grp cap_cmim w=51u l=51u
+xcrn rep_n grn cap_cmim w=51u l=51u
+* rhigh leakers of 150 kohm put the high-pass corner near 250 kHz. The coupling nodes then lose
+* within a microsecond the charge that the tone's start and each code step leave on them, which
+* would differ between main and replica and be traded between them at every chopper edge.
+xlmp gmp vg vss rhigh w=0.5u l=50u b=0
+xlmn gmn vg vss rhigh w=0.5u l=50u b=0
+xlrp grp vg vss rhigh w=0.5u l=50u b=0
+xlrn grn vg vss rhigh w=0.5u l=50u b=0
 
 * INPUT CHOPPER
 * chop low: cell a takes main, cell b takes the replica; chop high swaps them
-* about 1.5 kohm at 0.4 V against 0.14 pF
+* about 1.5 kohm at 0.4 V against the 20 fF gate node
 xsa1 gmp chopb gap vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsa2 gmn chopb gan vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsa3 grp chopd gap vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -60,12 +65,13 @@ xpoff2 vpc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xpoff3 ua en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SQUARE-LAW CELLS
-* gm/ID 17 at 10 uA, L 1 for gm/gds near 200. The sources share the tail, so the difference of the
-* two cells keeps its square-law term whatever the common level.
-xqa1 fa gap s vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
-xqa2 fa gan s vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
-xqb1 fb gbp s vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
-xqb2 fb gbn s vdd sg13_lv_pmos w=24u l=1u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
+* gm/ID 14 at 10 uA. The sources share the tail, so the difference of the two cells keeps its
+* square-law term whatever the common level. L 0.25 at the first cut's W/L keeps each gate near
+* 14 fF against the coupling capacitors, and the chopping cancels the larger mismatch.
+xqa1 fa gap s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqa2 fa gan s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqb1 fb gbp s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqb2 fb gbn s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * FOLDED CASCODE
 * The cells fold into NMOS cascodes so the output swings 0.35 to 0.85 V at several Mohm.

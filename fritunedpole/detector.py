@@ -1,9 +1,14 @@
 import argparse
+import cmath
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from fritunedpole import kit
 from fritunedpole.bench import BenchError, corner_environment, ptat_bias, signoff_spiceinit
@@ -17,17 +22,23 @@ LO_ENABLE_AT = 2e-9
 STEPS_PER_LO_PERIOD = 20
 VCM = 0.30
 TONE_HZ = 1e6
+TONE_PERIOD = 1.0 / TONE_HZ
 TONE_COMMON_MODE = 0.70
 TONE_AMPLITUDE = 0.10             # peak on each line
 CLOCK_PERIOD = 250e-9
 FIRST_EDGE = 125e-9
 CAL_EN_AT = 50e-9
 MID_SCALE = 32
-STAND_IN_TARGET = 24
+TOP_CODE = 63
 LOGIC_EDGE = 100e-12
 STAND_IN_STEP = 1e-9
-STAND_IN_CELLS = ["bias", "cap_bank", "replica", "attenuator", "injection", "squarer", "loop_filter",
-                  "comparator", "gm_cell"]
+
+# The attenuator is set half an LSB low, so that the truncating search ends centred on the pole.
+DESIGN_RATIO = 0.70322
+
+# Target transients: the network settles in about six of its 0.16 us time constants.
+TARGET_SETTLE = 1.5e-6
+TARGET_STOP = TARGET_SETTLE + TONE_PERIOD
 
 # The single trial of the controller: eight clocks of power wait, four of settling (int_rst in the
 # last), one tone period in each chopper phase, one clock of strobe, decision held from the next edge.
@@ -53,9 +64,90 @@ module controller_cosim (input [11:0] in, output [11:0] out);
 endmodule
 """
 
+PROBES = ["v(if_p)", "v(if_n)", "v(rep_p)", "v(rep_n)", "i(vsense_main_p)", "i(vsense_main_n)",
+          "i(vsense_rep_p)", "i(vsense_rep_n)", "v(tone_p)", "v(tone_n)", "v(tone_att_p)", "v(tone_att_n)"]
 
 
+# MEASUREMENTS
 
+def tone_phasor(time, value, frequency, start, stop):
+    """Complex amplitude (peak, cosine reference) of one tone over whole periods from start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size != value.size or time.size < 8:
+        raise BenchError("tone record is empty or garbled")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise BenchError("tone record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("tone record's time does not rise")
+    periods = math.floor((stop - start) * frequency + 1e-6)
+    if periods < 1 or start < time[0] or start + periods / frequency > time[-1] * (1 + 1e-9):
+        raise BenchError("tone record does not hold a whole period in its window")
+    uniform = np.linspace(start, start + periods / frequency, 256 * periods + 1)[:-1]
+    samples = np.interp(uniform, time, value)
+    angle = 2.0 * math.pi * frequency * uniform
+    return complex(2.0 * np.mean(samples * np.cos(angle)), -2.0 * np.mean(samples * np.sin(angle)))
+
+
+def crossing(codes, values, level):
+    """Fractional code at which values, sampled at rising codes, cross level (linear between samples)."""
+    pairs = sorted(zip(codes, values))
+    if len(pairs) < 2 or len({code for code, _ in pairs}) != len(pairs):
+        raise BenchError("a crossing needs two or more distinct codes")
+    for (low, below), (high, above) in zip(pairs, pairs[1:]):
+        if (below - level) * (above - level) <= 0 and below != above:
+            return low + (level - below) * (high - low) / (above - below)
+    raise BenchError(f"no crossing of {level:.6g} between codes {pairs[0][0]} and {pairs[-1][0]}")
+
+
+def line_zero(codes, values):
+    """Zero and slope of a least-squares line through values against code."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.size < 2 or codes.size != values.size or np.ptp(codes) == 0:
+        raise BenchError("a line needs two or more distinct codes")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(values))):
+        raise BenchError("a value on the line is not finite")
+    slope, offset = np.polyfit(codes, values, 1)
+    if abs(slope) * np.ptp(codes) <= 1e-9 * np.max(np.abs(values)):
+        raise BenchError("the values do not move with the code")
+    return float(-offset / slope), float(slope)
+
+
+def read_record(path):
+    """Columns of an ngspice wrdata file with one scale: time, then one column per probe."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"record {path} unreadable: {error}") from error
+    if data.shape[1] != len(PROBES) + 1 or data.shape[0] < 8:
+        raise BenchError(f"record {path} holds {data.shape} values, not {len(PROBES) + 1} columns")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(PROBES)}
+
+
+def node_phasors(path, start, stop):
+    """Differential voltage, current and impedance phasors of the mixer and replica nodes."""
+    time, columns = read_record(path)
+
+    def phasor(name):
+        return tone_phasor(time, columns[name], TONE_HZ, start, stop)
+
+    main_v = phasor("v(if_p)") - phasor("v(if_n)")
+    replica_v = phasor("v(rep_p)") - phasor("v(rep_n)")
+    # The probes read current from the injection cell into each node.
+    main_i = (phasor("i(vsense_main_p)") - phasor("i(vsense_main_n)")) / 2
+    replica_i = (phasor("i(vsense_rep_p)") - phasor("i(vsense_rep_n)")) / 2
+    tone = phasor("v(tone_p)") - phasor("v(tone_n)")
+    attenuated = phasor("v(tone_att_p)") - phasor("v(tone_att_n)")
+    if min(abs(main_i), abs(replica_i), abs(tone)) == 0:
+        raise BenchError(f"no tone in {path}")
+    return {
+        "main_mv": abs(main_v) * 1e3 / 2, "replica_mv": abs(replica_v) * 1e3 / 2,
+        "node_ratio": abs(main_v) / abs(replica_v),
+        "impedance_ratio": abs(main_v / main_i) / abs(replica_v / replica_i),
+        "phase_deg": math.degrees(cmath.phase(main_v / replica_v)),
+        "attenuation": abs(attenuated / tone),
+    }
 
 
 # CONTROLLER MODEL
@@ -98,6 +190,17 @@ def supply_lines(environment):
     ]
 
 
+def load_lines():
+    return [
+        "* BANKS AND THE BIQUAD'S INPUT CELL AS LOAD",
+        "xbank_p if_p code5 code4 code3 code2 code1 code0 vdd_lo 0 cap_bank",
+        "xbank_n if_n code5 code4 code3 code2 code1 code0 vdd_lo 0 cap_bank",
+        "xload if_p if_n x_p x_n vcm ib_bq1 vdd 0 cm_x cm_x gm_cell scale=5",
+        "xcload_p x_p 0 cap_cmim w=75.2u l=75.2u",
+        "xcload_n x_n 0 cap_cmim w=75.2u l=75.2u",
+    ]
+
+
 def mixer_lines(vdd_lo):
     high = LO_PERIOD / 2 - LO_EDGE
     return [
@@ -115,13 +218,10 @@ def mixer_lines(vdd_lo):
         f"vrf rf_source 0 {VCM}",
         "xrsource rf_source rf 0 rsil w=2u l=56.4u b=0",
         "",
-        "* MIXER, BANKS AND THE BIQUAD'S INPUT CELL AS LOAD",
+        "* MIXER",
         "xmixer rf gate_p gate_n if_p if_n 0 mixer_core",
-        "xbank_p if_p code5 code4 code3 code2 code1 code0 vdd_lo 0 cap_bank",
-        "xbank_n if_n code5 code4 code3 code2 code1 code0 vdd_lo 0 cap_bank",
-        "xload if_p if_n x_p x_n vcm ib_bq1 vdd 0 cm_x cm_x gm_cell scale=5",
-        "xcload_p x_p 0 cap_cmim w=75.2u l=75.2u",
-        "xcload_n x_n 0 cap_cmim w=75.2u l=75.2u",
+        "",
+        *load_lines(),
         "",
         "* WIRE LOADS OF THE LO PATH",
         "cw_gate_p gate_p 0 25f",
@@ -132,31 +232,34 @@ def mixer_lines(vdd_lo):
     ]
 
 
-def stand_in_lines(vdd_lo, kind="replica"):
-    # A second replica, held on like the first, puts Reff from each mixer output to vcm in place of
-    # the switching mixer. Its switch resistance follows the corner as the replica's does, which the
-    # 500 ohm rsil stand-in does not (that one balanced at code 0 at slow). Note that the transient
-    # then balances below the .ac sweep, by about 1.5 codes at tt and 4.5 at slow, because the
-    # held-on switch compresses at the tone's level where its overdrive is low.
-    if kind == "rsil":
-        path = ["* STAND-IN FOR LO, SERVO AND MIXER, Reff of 500 ohm rsil per side to vcm",
-                "xstand_in_p if_p vcm 0 rsil w=2u l=141u b=0",
-                "xstand_in_n if_n vcm 0 rsil w=2u l=141u b=0"]
-    else:
-        path = ["* STAND-IN FOR LO, SERVO AND MIXER, a held-on replica",
-                "xstand_in if_p if_n hold vcm 0 replica"]
+def stand_in_lines(vdd_lo):
+    # A second replica cell stands in for the switching mixer, so its switch resistance and its
+    # compression at the tone's level follow the corner as the replica's do. Both cells take their
+    # gate level from the LO drivers' static outputs with the LO stopped, as in the chip.
     return [
-        *path,
-        f"vhold hold_source 0 {vdd_lo}",
-        "xrhold hold_source hold 0 rsil w=1u l=10u b=0",
-        "",
-        "* BANKS AND THE BIQUAD'S INPUT CELL AS LOAD",
-        "xbank_p if_p code5 code4 code3 code2 code1 code0 vdd_lo 0 cap_bank",
-        "xbank_n if_n code5 code4 code3 code2 code1 code0 vdd_lo 0 cap_bank",
-        "xload if_p if_n x_p x_n vcm ib_bq1 vdd 0 cm_x cm_x gm_cell scale=5",
-        "xcload_p x_p 0 cap_cmim w=75.2u l=75.2u",
-        "xcload_n x_n 0 cap_cmim w=75.2u l=75.2u",
+        "* LO STOPPED, drivers in their hold state",
+        "vlo_p lo_p_source 0 0",
+        f"vlo_n lo_n_source 0 {vdd_lo}",
+        "xrlo_p lo_p_source lo_p 0 rsil w=2u l=13.6u b=0",
+        "xrlo_n lo_n_source lo_n 0 rsil w=2u l=13.6u b=0",
+        "vlo_en lo_en 0 0",
+        "vduty duty_source 0 0.35",
+        "xrduty duty_source duty 0 rsil w=1u l=10u b=0",
+        "xdrive_p lo_p lo_en duty gate_p hold vdd_lo 0 lo_driver",
+        "xdrive_n lo_n lo_en duty gate_n hold_spare vdd_lo 0 lo_driver",
         "xtie_servo vdd ib_servo vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "",
+        "* STAND-IN FOR THE SWITCHING MIXER",
+        "xstand_in if_p if_n hold_spare vcm 0 replica",
+        "",
+        *load_lines(),
+        "",
+        "* WIRE LOADS OF THE LO PATH",
+        "cw_gate_p gate_p 0 25f",
+        "cw_gate_n gate_n 0 25f",
+        "cw_hold hold 0 10f",
+        "cw_hold_spare hold_spare 0 10f",
+        "cw_duty duty 0 5f",
     ]
 
 
@@ -180,11 +283,17 @@ def detector_lines():
         "* DETECTOR",
         "xreplica rep_p rep_n hold vcm 0 replica",
         "xattenuator tone_p tone_n tone_att_p tone_att_n 0 attenuator",
-        "xinject_main tone_p tone_n if_p if_n det_en ib_inj1 vdd 0 injection",
-        "xinject_replica tone_att_p tone_att_n rep_p rep_n det_en ib_inj2 vdd 0 injection",
+        "xinject_main tone_p tone_n inj_main_p inj_main_n det_en ib_inj1 vdd 0 injection",
+        "xinject_replica tone_att_p tone_att_n inj_rep_p inj_rep_n det_en ib_inj2 vdd 0 injection",
         "xsquarer if_p if_n rep_p rep_n chop square_p square_n det_en ib_sq vdd 0 squarer",
         "xfilter square_p square_n int_rst filter_p filter_n vdd 0 loop_filter",
         "xcomparator filter_p filter_n strobe cmp_out vdd 0 comparator",
+        "",
+        "* CURRENT PROBES AT THE INJECTION OUTPUTS",
+        "vsense_main_p inj_main_p if_p 0",
+        "vsense_main_n inj_main_n if_n 0",
+        "vsense_rep_p inj_rep_p rep_p 0",
+        "vsense_rep_n inj_rep_n rep_n 0",
         "",
         "* WIRE LOADS",
         "cw_if_p if_p 0 60f",
@@ -229,10 +338,23 @@ def controller_lines(code, library, vdd_lo):
     ]
 
 
+def static_control_lines(code, vdd_lo):
+    """Detector on, filter held in reset and chopper still, code from level sources through rsil."""
+    return [
+        "* STATIC CONTROLS",
+        f"vdet_en det_en_drive 0 {vdd_lo}",
+        "vchop chop_drive 0 0",
+        f"vint_rst int_rst_drive 0 {vdd_lo}",
+        "vstrobe strobe_drive 0 0",
+        *[f"vcode{bit} code{bit}_drive 0 {vdd_lo if (code >> bit) & 1 else 0}" for bit in range(6)],
+        *[f"xrdrive_{pin} {pin}_drive {pin} 0 rsil w=1u l=40u b=0" for pin in DRIVEN_PINS],
+    ]
+
+
 def decision_deck(environment, code, library, stand_in=False):
     vdd_lo = float(environment["SIGNOFF_VDD_LO"])
     if stand_in:
-        path = stand_in_lines(vdd_lo, stand_in)
+        path = stand_in_lines(vdd_lo)
         step, largest = STAND_IN_STEP, 2 * STAND_IN_STEP
     else:
         path = mixer_lines(vdd_lo)
@@ -251,43 +373,70 @@ def decision_deck(environment, code, library, stand_in=False):
         *controller_lines(code, library, vdd_lo),
         "",
         ".control",
-        "save v(filter_p) v(filter_n) v(if_p) v(if_n) v(rep_p) v(rep_n) v(decision_drive)",
+        "save v(filter_p) v(filter_n) v(decision_drive) v(det_en) " + " ".join(PROBES),
         f"tran {step:.6g} {STOP:.6g} 0 {largest:.6g}",
         "let filter = v(filter_p) - v(filter_n)",
-        "let main = v(if_p) - v(if_n)",
-        "let replica = v(rep_p) - v(rep_n)",
         f"meas tran filter_diff find filter at={STROBE_AT - 5e-9:.6g}",
         f"meas tran decision_level find v(decision_drive) at={DECISION_AT:.6g}",
-        f"meas tran main_pp pp main from={INTEGRATION_START:.6g} to={STROBE_AT:.6g}",
-        f"meas tran replica_pp pp replica from={INTEGRATION_START:.6g} to={STROBE_AT:.6g}",
+        f"meas tran detector_on max v(det_en) from=0 to={STROBE_AT:.6g}",
+        "set wr_singlescale",
+        "wrdata nodes.txt " + " ".join(PROBES),
         "echo decision run done",
         ".endc",
         ".end",
         ""])
 
 
-def balance_deck(environment, kind):
-    """Small-signal amplitudes at 1 MHz of the stand-in's mixer node and of the replica, at every code."""
+def target_deck(environment, code):
+    """A short transient of the stand-in network at one code, the detector idle but powered."""
     vdd_lo = float(environment["SIGNOFF_VDD_LO"])
-    sweep = []
-    for code in range(64):
-        sweep += [f"alter vcode{bit} {vdd_lo if (code >> bit) & 1 else 0}" for bit in range(6)]
-        sweep += ["ac lin 1 1e6 1e6", "let main = mag(v(if_p) - v(if_n))",
-                  "let replica = mag(v(rep_p) - v(rep_n))", f"echo balance {code} $&main $&replica"]
     return "\n".join([
-        "stand-in balance",
+        f"stand-in target transient at code {code}",
         *supply_lines(environment),
         "",
-        *stand_in_lines(vdd_lo, kind),
-        *[f"vcode{bit} code{bit} 0 0" for bit in range(6)],
+        *stand_in_lines(vdd_lo),
+        "",
+        *tone_lines(),
+        "",
+        *detector_lines(),
+        "",
+        *static_control_lines(code, vdd_lo),
+        "",
+        ".control",
+        "save " + " ".join(PROBES),
+        f"tran {STAND_IN_STEP:.6g} {TARGET_STOP:.6g} 0 {2 * STAND_IN_STEP:.6g}",
+        "set wr_singlescale",
+        "wrdata nodes.txt " + " ".join(PROBES),
+        "echo target run done",
+        ".endc",
+        ".end",
+        ""])
+
+
+SMALL_SIGNAL_CODES = list(range(0, TOP_CODE, 4)) + [TOP_CODE]
+
+
+def balance_deck(environment):
+    """Small-signal impedance ratio at 1 MHz of the stand-in's network to the replica, over the bank."""
+    vdd_lo = float(environment["SIGNOFF_VDD_LO"])
+    sweep = []
+    for code in SMALL_SIGNAL_CODES:
+        sweep += [f"alter vcode{bit} {vdd_lo if (code >> bit) & 1 else 0}" for bit in range(6)]
+        sweep += ["ac lin 1 1e6 1e6",
+                  "let main = mag((v(if_p) - v(if_n)) / (i(vsense_main_p) - i(vsense_main_n)))",
+                  "let replica = mag((v(rep_p) - v(rep_n)) / (i(vsense_rep_p) - i(vsense_rep_n)))",
+                  f"echo balance {code} $&main $&replica"]
+    return "\n".join([
+        "stand-in small-signal balance",
+        *supply_lines(environment),
+        "",
+        *stand_in_lines(vdd_lo),
         "",
         *tone_lines(ac=True),
         "",
         *detector_lines(),
-        f"vdet_en det_en 0 {vdd_lo}",
-        "vchop chop 0 0",
-        f"vint_rst int_rst 0 {vdd_lo}",
-        "vstrobe strobe 0 0",
+        "",
+        *static_control_lines(0, vdd_lo),
         "",
         ".control",
         *sweep,
@@ -299,50 +448,62 @@ def balance_deck(environment, kind):
 
 # RUNS
 
-def start_run(folder, text):
+def start_run(folder, text, name="decision"):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "decision.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     (folder / ".spiceinit").write_text(signoff_spiceinit() or kit.spiceinit())
-    log = open(folder / "decision.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "decision.sp"], cwd=folder, stdout=log,
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT)
     return process, log
 
 
-def finish_run(process, log, folder):
+def wait_run(process, log, folder, name):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log.close()
-    output = (folder / "decision.log").read_text()
+    output = (folder / f"{name}.log").read_text()
     errors = [line for line in output.splitlines() if line.lower().lstrip().startswith("error")]
-    if process.returncode != 0 or "decision run done" not in output or errors:
-        raise BenchError(f"decision run failed in {folder}: " + "; ".join(errors[:3] or [output[-300:]]))
+    if process.returncode != 0 or f"{name} run done" not in output or errors:
+        raise BenchError(f"{name} run failed in {folder}: " + "; ".join(errors[:3] or [output[-300:]]))
+    return output, (usage.ru_utime + usage.ru_stime) / 60
+
+
+def run_pairs(jobs):
+    """Run (folder, deck, name) jobs two at a time, each in its own ngspice process."""
+    results = []
+    for first in range(0, len(jobs), 2):
+        started = [(start_run(folder, deck, name), folder, name) for folder, deck, name in jobs[first:first + 2]]
+        for (process, log), folder, name in started:
+            results.append(wait_run(process, log, folder, name))
+    return results
+
+
+def decision_values(output, folder):
     values = {}
-    for name in ("filter_diff", "decision_level", "main_pp", "replica_pp"):
+    for name in ("filter_diff", "decision_level", "detector_on"):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE)
         if not match:
-            raise BenchError(f"{name} missing from {folder / 'decision.log'}")
+            raise BenchError(f"{name} missing from {folder}")
         values[name] = float(match.group(1))
-    values["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
+    # ngspice runs on with its digital outputs stuck when d_cosim cannot load the controller
+    if values["detector_on"] < 0.5:
+        raise BenchError(f"the controller never enabled the detector in {folder}")
     return values
 
 
 def find_target(folder):
-    """The code whose fitted pole lies nearest 1 MHz, from a fit at mid-scale."""
-    try:
-        from fritunedpole.measure import target_code
-        from fritunedpole.receive import mixer_pole
-    except ImportError:
-        print(f"target stand-in: code {STAND_IN_TARGET}", file=sys.stderr)
-        return STAND_IN_TARGET, None
+    """The code whose fitted pole lies nearest 1 MHz, from a fit at mid-scale with the LO running."""
+    from fritunedpole.measure import target_code
+    from fritunedpole.receive import mixer_pole
     pole = mixer_pole(MID_SCALE, folder / "fit")
     return target_code(pole, MID_SCALE), pole
 
 
-def stand_in_balance(environment, folder, kind):
-    """The code at which the stand-in's mixer node and the replica carry equal tones."""
+def small_signal_estimate(environment, folder):
+    """The code at which the small-signal impedance ratio meets the design ratio, and its ratios."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "balance.sp").write_text(balance_deck(environment, kind))
+    (folder / "balance.sp").write_text(balance_deck(environment))
     (folder / ".spiceinit").write_text(signoff_spiceinit() or kit.spiceinit())
     result = subprocess.run(["ngspice", "-b", "balance.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -350,75 +511,79 @@ def stand_in_balance(environment, folder, kind):
     ratios = {}
     for code, main, replica in re.findall(r"^balance (\d+) (\S+) (\S+)", result.stdout, re.MULTILINE):
         ratios[int(code)] = float(main) / float(replica)
-    if result.returncode != 0 or "balance run done" not in result.stdout or len(ratios) != 64:
+    if result.returncode != 0 or "balance run done" not in result.stdout or len(ratios) != len(SMALL_SIGNAL_CODES):
         raise BenchError(f"balance run failed in {folder}: {output[-300:]}")
-    return min(ratios, key=lambda code: abs(ratios[code] - 1.0)), ratios
+    codes = sorted(ratios)
+    try:
+        estimate = crossing(codes, [ratios[code] for code in codes], DESIGN_RATIO)
+    except BenchError:
+        estimate = min(codes, key=lambda code: abs(ratios[code] - DESIGN_RATIO))
+    return estimate, ratios
 
 
-def own_environment(corner):
-    """Header, netlist and folder for a stand-in check run outside signoff."""
-    folder = ROOT / "build" / "detector_stand_in" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    settings = kit.CORNERS[corner]
-    header = folder / "header.spice"
-    header.write_text("\n".join([kit.header(corner), f".param vdd_lo={settings['vdd']}",
-                                 ".option seed=1 reltol=1e-4 method=gear", ""]))
-    netlist = folder / "netlist.spice"
-    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.spice").read_text()
-                                 for cell in STAND_IN_CELLS))
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
-            "SIGNOFF_VDD": str(settings["vdd"]), "SIGNOFF_VDD_LO": str(settings["vdd"]),
-            "SIGNOFF_TEMP": str(settings["temp"])}
+def large_signal_target(environment, folder, first_code):
+    """Fractional code at which the network's impedance ratio at the tone's level meets the design ratio.
 
+    The ratio falls as the code rises, so the search steps towards the crossing one code at a time
+    from a bracketing pair, two transients at a time.
+    """
+    measured = {}
+    cpu = 0.0
 
-def run_decisions(environment, folder, library, codes, stand_in):
-    """Two decisions at a time, each in its own ngspice process."""
-    results = {}
-    names = list(codes)
-    for first in range(0, len(names), 2):
-        runs = {}
-        for name in names[first:first + 2]:
-            run_folder = folder / f"decision_{name}"
-            deck = decision_deck(environment, codes[name], library, stand_in)
-            runs[name] = (start_run(run_folder, deck), run_folder)
-        for name, (started, run_folder) in runs.items():
-            results[name] = finish_run(*started, run_folder)
-    return results
+    def measure(codes):
+        nonlocal cpu
+        codes = [code for code in codes if code not in measured and 0 <= code <= TOP_CODE]
+        jobs = [(folder / f"target_{code}", target_deck(environment, code), "target") for code in codes]
+        for code, (_, minutes) in zip(codes, run_pairs(jobs)):
+            cpu += minutes
+            measured[code] = node_phasors(folder / f"target_{code}" / "nodes.txt", TARGET_SETTLE, TARGET_STOP)
+
+    low = min(max(first_code, 0), TOP_CODE - 1)
+    for _ in range(TOP_CODE):
+        measure([low, low + 1])
+        above = measured[low]["impedance_ratio"] - DESIGN_RATIO
+        below = measured[low + 1]["impedance_ratio"] - DESIGN_RATIO
+        if above >= 0 >= below:
+            break
+        step = 1 if below > 0 else -1
+        if not 0 <= low + step <= TOP_CODE - 1:
+            raise BenchError(f"the impedance ratio does not reach {DESIGN_RATIO} within the bank")
+        low += step
+    codes = sorted(measured)
+    target = crossing(codes, [measured[code]["impedance_ratio"] for code in codes], DESIGN_RATIO)
+    return target, measured, cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description="Comparator decisions either side of the target code.")
-    parser.add_argument("--stand-in", nargs="?", const="replica", choices=["replica", "rsil"],
-                        help="replace LO, servo and mixer by a held-on replica (default) or by "
-                             "500 ohm of rsil per side to vcm")
-    parser.add_argument("--corner", choices=sorted(kit.CORNERS), default="tt",
-                        help="corner of a stand-in check run outside signoff")
-    parser.add_argument("--offsets", default="-2,2", help="codes from target, for the stand-in")
+    parser.add_argument("--stand-in", action="store_true",
+                        help="a held-on replica cell in place of LO, servo and mixer, with the target "
+                             "taken from transients of that network at the tone's level")
     arguments = parser.parse_args()
 
     try:
-        if arguments.stand_in and not os.environ.get("SIGNOFF_HEADER"):
-            environment = own_environment(arguments.corner)
-            os.environ["SIGNOFF_HEADER"] = environment["SIGNOFF_HEADER"]
-        else:
-            environment = corner_environment()
+        environment = corner_environment()
         folder = Path(environment["SIGNOFF_DIR"])
         library = build_controller(folder / "controller")
-        pole = None
         if arguments.stand_in:
-            target, ratios = stand_in_balance(environment, folder / "balance", arguments.stand_in)
-            offsets = [int(offset) for offset in arguments.offsets.split(",")]
+            estimate, small = small_signal_estimate(environment, folder / "balance")
+            target, measured, target_cpu = large_signal_target(environment, folder, int(estimate))
+            centre = int(round(target))
+            offsets = [-2, -1, 1, 2]
         else:
-            target, pole = find_target(folder)
+            centre, pole = find_target(folder)
             offsets = [-2, 2]
-        codes = {}
-        for offset in offsets:
-            code = min(max(target + offset, 0), 63)
-            if len(offsets) == 2:
-                codes["low" if offset < 0 else "high"] = code
-            else:
-                codes[f"{offset:+d}"] = code
-        results = run_decisions(environment, folder, library, codes, arguments.stand_in)
+        codes = {offset: min(max(centre + offset, 0), TOP_CODE) for offset in offsets}
+        jobs = [(folder / f"decision_{offset:+d}", decision_deck(environment, code, library, arguments.stand_in),
+                 "decision") for offset, code in codes.items()]
+        runs = run_pairs(jobs)
+        results = {}
+        for (offset, code), (output, minutes) in zip(codes.items(), runs):
+            values = decision_values(output, folder / f"decision_{offset:+d}")
+            values["cpu_min"] = minutes
+            values.update(node_phasors(folder / f"decision_{offset:+d}" / "nodes.txt", INTEGRATION_START,
+                                       STROBE_AT))
+            results[offset] = values
     except BenchError as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
@@ -427,30 +592,54 @@ def main():
         return 1
 
     vdd_lo = float(environment["SIGNOFF_VDD_LO"])
-    prefix = "stand_in_" if arguments.stand_in else ""
     if arguments.stand_in:
-        kind = "a held-on replica" if arguments.stand_in == "replica" else "500 ohm rsil per side"
-        print(f"STAND-IN: {kind} in place of LO, servo and mixer, not the calibration path")
-        near = range(max(target - 1, 0), min(target + 1, 63) + 1)
-        print(f"stand-in balance at code {target}, mixer over replica "
-              + ", ".join(f"{ratios[code]:.4f} at code {code}" for code in near))
-    if pole is not None:
+        print("STAND-IN: a held-on replica cell in place of LO, servo and mixer at the mixer nodes")
+        print(f"small-signal estimate: code {estimate:.2f}")
+        for code, values in sorted(measured.items()):
+            print(f"target transient at code {code}: impedance ratio {values['impedance_ratio']:.5f}, "
+                  f"mixer {values['main_mv']:.2f} mV, replica {values['replica_mv']:.2f} mV peak")
+    else:
         print(f"mid-scale pole {pole / 1e6:.4f} MHz")
     errors = 0
-    for name, values in results.items():
+    for offset, values in results.items():
         # Below target the pole is above 1 MHz, so the mixer node must read larger, and above it smaller.
-        expected = 1 if codes[name] < target else 0
+        expected = 1 if offset < 0 else 0
         decided = 1 if values["decision_level"] > vdd_lo / 2 else 0
-        errors += decided != expected
-        label = name.replace("+", "plus").replace("-", "minus")
-        print(f"code {codes[name]}: mixer {values['main_pp'] * 500:.2f} mV and replica "
-              f"{values['replica_pp'] * 500:.2f} mV peak differential, filter "
-              f"{values['filter_diff'] * 1e3:.2f} mV, decision {decided}")
-        print(f"{prefix}decision_{label} = {decided}")
-        print(f"{prefix}filter_{label}_mv = {values['filter_diff'] * 1e3:.3f}")
-        print(f"{prefix}cpu_{label}_min = {values['cpu_min']:.2f}")
-    print(f"{prefix}target_code = {target}")
-    print(f"{prefix}sign_errors = {errors}")
+        if abs(offset) == 2:
+            errors += decided != expected
+        label = f"minus{-offset}" if offset < 0 else f"plus{offset}"
+        print(f"code {codes[offset]} ({offset:+d}): mixer {values['main_mv']:.2f} mV and replica "
+              f"{values['replica_mv']:.2f} mV peak, impedance ratio {values['impedance_ratio']:.5f}, "
+              f"phase {values['phase_deg']:+.2f} deg, filter {values['filter_diff'] * 1e3:.2f} mV, "
+              f"decision {decided}")
+        print(f"decision_{label} = {decided}")
+        print(f"filter_{label}_mv = {values['filter_diff'] * 1e3:.3f}")
+        print(f"cpu_{label}_min = {values['cpu_min']:.2f}")
+    print(f"sign_errors = {errors}")
+    print(f"target_code = {target if arguments.stand_in else centre:.3f}")
+    if not arguments.stand_in:
+        return 0
+
+    # Balance of the comparator's input and of the node amplitudes, both in codes from the target
+    offsets = sorted(results)
+    decision_codes = [codes[offset] for offset in offsets]
+    try:
+        zero, slope = line_zero(decision_codes, [results[offset]["filter_diff"] for offset in offsets])
+        node_zero = crossing(decision_codes, [results[offset]["node_ratio"] for offset in offsets], 1.0)
+    except BenchError as error:
+        print(f"detector: {error}", file=sys.stderr)
+        return 1
+    attenuation = np.mean([results[offset]["attenuation"] for offset in offsets])
+    print(f"balance_codes = {zero - target:.3f}")
+    print(f"node_balance_codes = {node_zero - target:.3f}")
+    print(f"lsb_mv = {abs(slope) * 1e3:.3f}")
+    print(f"phase_at_target_deg = {np.interp(target, decision_codes, [results[o]['phase_deg'] for o in offsets]):.3f}")
+    print(f"attenuator_ratio = {attenuation:.5f}")
+    print(f"attenuator_error_pct = {100 * (attenuation / DESIGN_RATIO - 1):.3f}")
+    print(f"target_cpu_min = {target_cpu:.2f}")
+    # every child process, the controller build and the small-signal sweep included
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(children.ru_utime + children.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -1,0 +1,109 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from fritunedpole import detector
+from fritunedpole.bench import BenchError
+
+
+def tone(time, amplitude, degrees, frequency=1e6):
+    return amplitude * np.cos(2 * math.pi * frequency * time + math.radians(degrees))
+
+
+def write_nodes(path, main=0.094, replica=0.090, main_current=2.7e-4, replica_current=1.9e-4,
+                phase=-45.0, attenuation=0.7, rows=None):
+    time = np.linspace(0, 3e-6, 3001)
+    columns = {
+        "v(if_p)": 0.3 + tone(time, main / 2, phase), "v(if_n)": 0.3 - tone(time, main / 2, phase),
+        "v(rep_p)": 0.3 + tone(time, replica / 2, 0), "v(rep_n)": 0.3 - tone(time, replica / 2, 0),
+        "i(vsense_main_p)": tone(time, main_current, 0), "i(vsense_main_n)": -tone(time, main_current, 0),
+        "i(vsense_rep_p)": tone(time, replica_current, 0), "i(vsense_rep_n)": -tone(time, replica_current, 0),
+        "v(tone_p)": 0.7 + tone(time, 0.1, 0), "v(tone_n)": 0.7 - tone(time, 0.1, 0),
+        "v(tone_att_p)": 0.7 + tone(time, 0.1 * attenuation, 0),
+        "v(tone_att_n)": 0.7 - tone(time, 0.1 * attenuation, 0),
+    }
+    data = np.column_stack([time] + [columns[name] for name in detector.PROBES])
+    np.savetxt(path, data[:rows])
+
+
+def test_tone_phasor_gives_amplitude_and_phase():
+    time = np.linspace(0, 3e-6, 2000)
+    value = 0.2 + tone(time, 0.05, -30) + tone(time, 0.02, 10, frequency=2e6)
+    phasor = detector.tone_phasor(time, value, 1e6, 1e-6, 3e-6)
+    assert abs(phasor) == pytest.approx(0.05, rel=1e-3)
+    assert math.degrees(cmath.phase(phasor)) == pytest.approx(-30, abs=0.1)
+
+
+def test_tone_phasor_tells_two_levels_apart():
+    time = np.linspace(0, 2e-6, 2000)
+    low = detector.tone_phasor(time, tone(time, 0.025, 0), 1e6, 0, 2e-6)
+    high = detector.tone_phasor(time, tone(time, 0.05, 0), 1e6, 0, 2e-6)
+    assert abs(high) / abs(low) == pytest.approx(2, rel=1e-3)
+
+
+def test_tone_phasor_needs_a_whole_period():
+    time = np.linspace(0, 1.5e-6, 1000)
+    with pytest.raises(BenchError):
+        detector.tone_phasor(time, tone(time, 0.05, 0), 1e6, 1e-6, 1.5e-6)
+
+
+def test_tone_phasor_rejects_garbled_records():
+    time = np.linspace(0, 2e-6, 1000)
+    value = tone(time, 0.05, 0)
+    value[10] = np.nan
+    with pytest.raises(BenchError):
+        detector.tone_phasor(time, value, 1e6, 0, 2e-6)
+    with pytest.raises(BenchError):
+        detector.tone_phasor(time[::-1], tone(time, 0.05, 0), 1e6, 0, 2e-6)
+
+
+def test_crossing_between_codes_in_either_order():
+    assert detector.crossing([24, 25], [0.708, 0.702], 0.70322) == pytest.approx(24.796, abs=1e-3)
+    assert detector.crossing([25, 24], [0.702, 0.708], 0.70322) == pytest.approx(24.796, abs=1e-3)
+
+
+def test_crossing_missing_fails():
+    with pytest.raises(BenchError):
+        detector.crossing([24, 25], [0.72, 0.71], 0.70322)
+    with pytest.raises(BenchError):
+        detector.crossing([24], [0.70], 0.70322)
+
+
+def test_line_zero_of_falling_filter_voltages():
+    codes = [22, 23, 25, 26]
+    values = [0.0217 * (23.6 - code) for code in codes]
+    zero, slope = detector.line_zero(codes, values)
+    assert zero == pytest.approx(23.6, abs=1e-6)
+    assert slope == pytest.approx(-0.0217, rel=1e-6)
+
+
+def test_line_zero_rejects_flat_and_garbled_values():
+    with pytest.raises(BenchError):
+        detector.line_zero([22, 23], [0.01, 0.01])
+    with pytest.raises(BenchError):
+        detector.line_zero([22, 22], [0.01, -0.01])
+    with pytest.raises(BenchError):
+        detector.line_zero([22, 23], [0.01, float("nan")])
+
+
+def test_node_phasors_give_ratios_and_phase(tmp_path):
+    write_nodes(tmp_path / "nodes.txt")
+    values = detector.node_phasors(tmp_path / "nodes.txt", 1e-6, 3e-6)
+    assert values["main_mv"] == pytest.approx(47.0, rel=1e-3)
+    assert values["node_ratio"] == pytest.approx(0.094 / 0.090, rel=1e-3)
+    assert values["impedance_ratio"] == pytest.approx((0.094 / 2.7e-4) / (0.090 / 1.9e-4), rel=1e-3)
+    assert values["phase_deg"] == pytest.approx(-45, abs=0.1)
+    assert values["attenuation"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_node_phasors_of_a_short_or_missing_record_fail(tmp_path):
+    write_nodes(tmp_path / "nodes.txt", rows=1500)
+    with pytest.raises(BenchError):
+        detector.node_phasors(tmp_path / "nodes.txt", 1e-6, 3e-6)
+    with pytest.raises(BenchError):
+        detector.node_phasors(tmp_path / "absent.txt", 1e-6, 3e-6)
+    (tmp_path / "garbled.txt").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(BenchError):
+        detector.node_phasors(tmp_path / "garbled.txt", 1e-6, 3e-6)
