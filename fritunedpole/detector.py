@@ -473,7 +473,8 @@ def run_pairs(jobs):
     """Run (folder, deck, name) jobs two at a time, each in its own ngspice process."""
     results = []
     for first in range(0, len(jobs), 2):
-        started = [(start_run(folder, deck, name), folder, name) for folder, deck, name in jobs[first:first + 2]]
+        started = [(start_run(folder, deck, name), folder, name)
+                   for folder, deck, name in jobs[first:first + 2]]
         for (process, log), folder, name in started:
             results.append(wait_run(process, log, folder, name))
     return results
@@ -511,7 +512,8 @@ def small_signal_estimate(environment, folder):
     ratios = {}
     for code, main, replica in re.findall(r"^balance (\d+) (\S+) (\S+)", result.stdout, re.MULTILINE):
         ratios[int(code)] = float(main) / float(replica)
-    if result.returncode != 0 or "balance run done" not in result.stdout or len(ratios) != len(SMALL_SIGNAL_CODES):
+    complete = "balance run done" in result.stdout and len(ratios) == len(SMALL_SIGNAL_CODES)
+    if result.returncode != 0 or not complete:
         raise BenchError(f"balance run failed in {folder}: {output[-300:]}")
     codes = sorted(ratios)
     try:
@@ -574,8 +576,9 @@ def main():
             centre, pole = find_target(folder)
             offsets = [-2, 2]
         codes = {offset: min(max(centre + offset, 0), TOP_CODE) for offset in offsets}
-        jobs = [(folder / f"decision_{offset:+d}", decision_deck(environment, code, library, arguments.stand_in),
-                 "decision") for offset, code in codes.items()]
+        jobs = [(folder / f"decision_{offset:+d}",
+                 decision_deck(environment, code, library, arguments.stand_in), "decision")
+                for offset, code in codes.items()]
         runs = run_pairs(jobs)
         results = {}
         for (offset, code), (output, minutes) in zip(codes.items(), runs):
@@ -633,7 +636,8 @@ def main():
     print(f"balance_codes = {zero - target:.3f}")
     print(f"node_balance_codes = {node_zero - target:.3f}")
     print(f"lsb_mv = {abs(slope) * 1e3:.3f}")
-    print(f"phase_at_target_deg = {np.interp(target, decision_codes, [results[o]['phase_deg'] for o in offsets]):.3f}")
+    phase = np.interp(target, decision_codes, [results[offset]["phase_deg"] for offset in offsets])
+    print(f"phase_at_target_deg = {phase:.3f}")
     print(f"attenuator_ratio = {attenuation:.5f}")
     print(f"attenuator_error_pct = {100 * (attenuation / DESIGN_RATIO - 1):.3f}")
     print(f"target_cpu_min = {target_cpu:.2f}")
