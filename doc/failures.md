@@ -118,3 +118,73 @@ testbenches), not from the sign-off run in doc/runs.md.
   list. The list now carries each missed row with its figure.
 - **The reff testbench fed the servo's bias from an ideal current source** in place of the bias block. It
   now takes ib_servo from the bias block, driven by the PTAT reference like the other testbenches.
+
+## LO driver, second cut
+
+These come from scratch testbenches of a driver pair with the mixer and the servo's gate loads, run on
+2026-12-22 at tt, slow and fast (schematic).
+
+- **Second stage too weak for slow.** A duty branch beside a second stage of 0.8 um devices gave no full
+  swing at slow for any duty voltage, because that stage's edges took most of the 208 ps half period. The
+  first two stages were made stronger (4/2 um inverter, 2 um fixed pull-up, 2.4 um series pull-down).
+- **NOR enable stage at the input.** Its series PMOS made every rising n1, and so every falling gate edge,
+  late at slow. With the duty branch off the gate stayed high for 255 ps of a period and its low level sat at
+  84 mV. The enable moved into a NAND second stage behind a plain inverter.
+- **Fixed pull-up against the duty range.** With a 3 um fixed pull-up the gate's high time at fast could not
+  be narrowed below 221 ps at half swing, and with 1.5 um the gate did not reach the high rail at slow with
+  the branch off. A 2 um pull-up leaves 157 to 203 ps with the branch off and 232 to 267 ps with it fully on.
+- **Measures in netlist form.** A `.meas ... param=` line printed its value and then failed with
+  "insertnumber: fails", which voids the run. The driver testbench now measures in its control block, takes
+  levels from the supply with `$&`, and picks worst values with `abs`.
+
+## Receive testbench
+
+- **Coarser time step did not help.** Doubling the transient's maximum step left the whole-circuit record
+  at the same CPU time, because the simulator's own step control follows the LO edges. The record keeps its
+  step, and the CPU is saved by running one tone phase instead of two.
+
+## Tuning detector, third cut
+
+Scratch and `signoff sim` runs of the detector testbench on 2026-12-22 (schematic).
+
+- **Balance -1.27 codes at tt** with the first cut of the new testbench. The attenuator sat at 1/sqrt(2)
+  (0.7073 in circuit, -0.66 codes), and the squarer added -0.61 codes. The divider is now 10 + 49 + 10 units
+  of rsil, 0.55% below 1/sqrt(2) with its load.
+- **Squarer read the replica larger** (-0.6 codes at tt, -1.4 at slow). The held-on switches' even-order
+  distortion puts a 2 MHz common mode on both nodes, which differs because only the mixer node carries the
+  bank. At each chopper edge the cells' gate node carried one input's common mode to the other's coupling
+  node. The square-law cells were cut to 6/0.25 um, so the gate node is about 20 fF, and the coupling
+  capacitors were doubled. The squarer's share is now -0.15, -0.61 and -0.09 codes at tt, slow and fast.
+- **Start transient on the AC-coupled inputs.** The 2.3 MOhm leakers gave a 4.5 us time constant, longer
+  than a trial. They are 150 kOhm of rhigh now (0.6 us).
+- **Chopper in front of the coupling capacitors** (tried, reverted). It passed the nodes' DC common-mode
+  difference straight into the cells.
+- **Injection compression at slow** (-0.45 codes, open). The main cell at the full tone compresses 0.5% more
+  than the replica cell. Doubling its currents cut the compression six times but halved its output
+  resistance, which moved the balance +0.65 codes at tt, so it was reverted.
+- **Injection output resistance at fast** (+0.75 codes, open). About 38 kOhm against the 490 ohm nodes gives
+  the mixer node a 0.56% larger share of the current.
+- **Silent d_cosim failure.** When ngspice cannot load the controller's library it runs on with the digital
+  outputs stuck and reports no error. The testbench now measures det_en and fails a decision in which it
+  never rose.
+- **Test stimulus artefact.** Common-mode test sources that started at a nonzero phase put a DC step on the
+  AC coupling, which read as a -30 mV squarer error. They start at a zero crossing now.
+
+## Drawn core
+
+Found while drawing and checking mixer_core, replica, attenuator and cap_bank on 2026-12-22.
+
+- **Magic stalled on the attenuator** for over 13 minutes. Metal1 via stacks at the capacitor connections
+  gave infinite capacitances to distant nets, and ext2spice looped on them. The capacitor connections now
+  stop at Metal3.
+- **Latch-up distance** (LU.a, LU.b) in rows longer than 20 um. Substrate ties sit inside the rows, and
+  n-well ties at both ends of the PMOS rows.
+- **LVS short between a bank bit's gate nets.** A PMOS gate channel overlapped the NMOS one. Its position is
+  now computed from the channel heights.
+- **Small DRC errors** (TV1.d at the capacitors, M3.c1 at an orphan Via2). More TopMetal1 over the vias, and
+  spines only on nets that appear in two channels.
+- **Extracted C(63)/C(0) of 2.88** against 2.998 on the schematic, from Metal4 column lines running under
+  other units. Each line now ends at its last unit and is narrower, which gives 2.92. The rest is Metal5 to
+  substrate, which any layout has.
+- **Extracted attenuator ratio 0.2% low**, from coupling between the outputs and from each output to its own
+  side's divider node. Reordered tracks bring the loss to 0.1%.
