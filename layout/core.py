@@ -11,9 +11,11 @@ MIXER_UNITS = 16                   # a side
 REPLICA_UNIT_W = 1.75
 REPLICA_PAIRS = 16                 # a side, two units in series each
 REPLICA_RES = (2.0, 56.4)          # rsil w, l, two in series a side
-DIVIDER_RES = (2.0, 20.0)
-DIVIDER_ARM = 6                    # units in each outer arm
-DIVIDER_MIDDLE = 30
+DIVIDER_RES = (2.0, 12.0)
+DIVIDER_ARM = 10                   # units in each outer arm
+DIVIDER_MIDDLE = 49
+DIVIDER_ARM_P = (2, 9, 16, 23, 30) # positions in the left half, mirrored in the right
+DIVIDER_ARM_N = (5, 12, 19, 26, 33)
 LATTICE_RES = (0.5, 575.0)
 LATTICE_RES_COUNT = 4              # a side, in series
 LATTICE_CAP = (36.5, 36.5)
@@ -272,14 +274,14 @@ def replica():
 
 
 def divider_order():
-    """Unit kinds along the divider row: each half holds half of every arm and of the middle, and the right
-    half mirrors the left, so all three share one centroid."""
-    half = DIVIDER_ARM // 2 * 2 + DIVIDER_MIDDLE // 2
-    left = ["m"] * half
-    arms = DIVIDER_ARM // 2 * 2
-    for k in range(arms):
-        left[round((k + 0.5) * half / arms)] = "p" if k % 2 == 0 else "n"
-    return left + left[::-1]
+    """Unit kinds along the divider row, positions 0 to 2 * DIVIDER_ARM + DIVIDER_MIDDLE - 1. The right half
+    mirrors the left about the centre position, so both arms and the middle share one centroid."""
+    count = 2 * DIVIDER_ARM + DIVIDER_MIDDLE
+    order = ["m"] * count
+    for kind, places in (("p", DIVIDER_ARM_P), ("n", DIVIDER_ARM_N)):
+        for place in places:
+            order[place] = order[count - 1 - place] = kind
+    return order
 
 
 def attenuator():
@@ -300,14 +302,17 @@ def attenuator():
     for position, kind in enumerate(divider_order()):
         unit = units[kind].pop(0)
         first, second = chain[unit], chain[unit + 1]
-        bottom, top = (second, first) if unit % 2 == 0 else (first, second)
+        # Heads alternate along the chain, so each node is on one side only. The n arm starts over at d_n,
+        # which puts in_n on the upper side beside in_p and gives d_n a head on each side.
+        flip = 1 if kind == "n" else 0
+        bottom, top = (second, first) if (unit + flip) % 2 == 0 else (first, second)
         found = rsil(block, position * pitch, 0.0, width, length, bottom, top)
         lower.append(found[0])
         upper.append(found[1])
 
     # cross capacitors below the divider's lower channel
     exits = ["out_p", "d_n", "d_p", "out_n"]      # each output beside the opposite side only
-    lower_nets = sorted({p.net for p in lower}, key=chain.index) + exits
+    lower_nets = sorted({p.net for p in lower} - set(exits), key=chain.index) + exits
     cap_pins = []
     cap_w, cap_l = LATTICE_CAP
     cap_top = -0.33 - 0.5 - len(lower_nets) * TRACK_PITCH - 4.0

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -43,7 +44,26 @@ def test_divider_groups_share_one_centroid():
         assert sum(places) / len(places) == centre
 
 
+def test_divider_row_mirrors_about_its_centre():
+    order = core.divider_order()
+    assert order == order[::-1]
+
+
 def test_divider_arms_are_interleaved():
     order = core.divider_order()
     half = order[:len(order) // 2]
     assert half.count("p") == half.count("n") == core.DIVIDER_ARM // 2
+
+
+def test_divider_order_follows_the_schematic_positions():
+    # each divider instance is named xuN after its position N in the row, under its group's heading
+    netlist = (Path(__file__).parents[1] / "circuits" / "attenuator.spice").read_text()
+    groups = {"* ARM P": "p", "* MIDDLE": "m", "* ARM N": "n"}
+    group, schematic = None, {}
+    for line in netlist.splitlines():
+        if line.startswith("* ") and line.isupper():
+            group = groups.get(line.strip())
+        match = re.match(r"xu(\d+) ", line)
+        if match:
+            schematic[int(match.group(1))] = group
+    assert [schematic.get(i) for i in range(len(schematic))] == core.divider_order()
