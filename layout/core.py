@@ -416,7 +416,8 @@ def cap_bank():
         top = 0.0 if row == 0 else -(BANK_RING + gap + (row - 1) * BANK_PITCH)
         return x0, top - l, w, l
 
-    # one Metal4 column line a net under each array column
+    # One Metal3 column line a net under each array column. A line passes under the bottom plates of other
+    # nets' units, and Metal3 couples to them at about half the rate of Metal4, which raises C(63)/C(0).
     line_x = {net: 6.0 + 7.0 * i for i, net in enumerate(nets)}
     line_width = 1.0
     drops, tops = [], []
@@ -432,8 +433,10 @@ def cap_bank():
                 w, l = BANK_FIXED_CAP
             cmim(cell, x0, y0, w, l)
             lx = x0 + line_x[net]
-            cuts(cell, VIA[4], lx - line_width / 2 + 0.1, y0 + l - 12.0, lx + line_width / 2 - 0.1, y0 + l - 2.0,
-                 0.19, 0.5)
+            for metal in (3, 4):
+                box(cell, METAL[metal], lx - line_width / 2, y0 + l - 12.2, lx + line_width / 2, y0 + l - 1.8)
+                cuts(cell, VIA[metal], lx - line_width / 2 + 0.1, y0 + l - 12.0, lx + line_width / 2 - 0.1,
+                     y0 + l - 2.0, 0.19, 0.5)
             if kind == "dummy":
                 # top plate to the bottom plate beside it, so the dummy is shorted to vss
                 box(cell, METAL[5], x0 + w, y0 - 0.6, x0 + w + 2.4, y0 + l + 0.6)
@@ -445,8 +448,8 @@ def cap_bank():
         x0 = place(0, column)[0]
         for net, bottom in deepest.items():
             lx = x0 + line_x[net]
-            box(cell, METAL[4], lx - line_width / 2, bottom, lx + line_width / 2, 0.0)
-            drops.append(Pin(lx, 0.0, net, metal=4, width=line_width))
+            box(cell, METAL[3], lx - line_width / 2, bottom, lx + line_width / 2, 0.0)
+            drops.append(Pin(lx, 0.0, net, metal=3, width=line_width))
 
     # top plates joined across every gap between two active units
     active = set(tops)
