@@ -1,7 +1,8 @@
 .subckt cap_bank top b5 b4 b3 b2 b1 b0 vdd_lo vss
 
 * FIXED SECTION
-* 32 x 5.65 pF gives 180.6 pF, so C(63)/C(0) is 3.0
+* 30 x 5.65 pF gives 169.4 pF. Drawn, the bottom plates and wiring add about 5 pF to C(0), so the
+* bank spans about 3.07:1 and reaches the untrimmed pole's ends with a code to spare.
 xcf0 top vss cap_cmim w=61.3u l=61.3u
 xcf1 top vss cap_cmim w=61.3u l=61.3u
 xcf2 top vss cap_cmim w=61.3u l=61.3u
@@ -32,8 +33,6 @@ xcf26 top vss cap_cmim w=61.3u l=61.3u
 xcf27 top vss cap_cmim w=61.3u l=61.3u
 xcf28 top vss cap_cmim w=61.3u l=61.3u
 xcf29 top vss cap_cmim w=61.3u l=61.3u
-xcf30 top vss cap_cmim w=61.3u l=61.3u
-xcf31 top vss cap_cmim w=61.3u l=61.3u
 
 * CODE RECEIVERS
 * minimum inverter, then a 1 um buffer that settles within a code step
