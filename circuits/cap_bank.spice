@@ -1,38 +1,40 @@
 .subckt cap_bank top b5 b4 b3 b2 b1 b0 vdd_lo vss
 
 * FIXED SECTION
-* 30 x 5.65 pF gives 169.4 pF. Drawn, the bottom plates and wiring add about 5 pF to C(0), so the
-* bank spans about 3.07:1 and reaches the untrimmed pole's ends with a code to spare.
-xcf0 top vss cap_cmim w=61.3u l=61.3u
-xcf1 top vss cap_cmim w=61.3u l=61.3u
-xcf2 top vss cap_cmim w=61.3u l=61.3u
-xcf3 top vss cap_cmim w=61.3u l=61.3u
-xcf4 top vss cap_cmim w=61.3u l=61.3u
-xcf5 top vss cap_cmim w=61.3u l=61.3u
-xcf6 top vss cap_cmim w=61.3u l=61.3u
-xcf7 top vss cap_cmim w=61.3u l=61.3u
-xcf8 top vss cap_cmim w=61.3u l=61.3u
-xcf9 top vss cap_cmim w=61.3u l=61.3u
-xcf10 top vss cap_cmim w=61.3u l=61.3u
-xcf11 top vss cap_cmim w=61.3u l=61.3u
-xcf12 top vss cap_cmim w=61.3u l=61.3u
-xcf13 top vss cap_cmim w=61.3u l=61.3u
-xcf14 top vss cap_cmim w=61.3u l=61.3u
-xcf15 top vss cap_cmim w=61.3u l=61.3u
-xcf16 top vss cap_cmim w=61.3u l=61.3u
-xcf17 top vss cap_cmim w=61.3u l=61.3u
-xcf18 top vss cap_cmim w=61.3u l=61.3u
-xcf19 top vss cap_cmim w=61.3u l=61.3u
-xcf20 top vss cap_cmim w=61.3u l=61.3u
-xcf21 top vss cap_cmim w=61.3u l=61.3u
-xcf22 top vss cap_cmim w=61.3u l=61.3u
-xcf23 top vss cap_cmim w=61.3u l=61.3u
-xcf24 top vss cap_cmim w=61.3u l=61.3u
-xcf25 top vss cap_cmim w=61.3u l=61.3u
-xcf26 top vss cap_cmim w=61.3u l=61.3u
-xcf27 top vss cap_cmim w=61.3u l=61.3u
-xcf28 top vss cap_cmim w=61.3u l=61.3u
-xcf29 top vss cap_cmim w=61.3u l=61.3u
+* 32 x 5.47 pF gives 175.1 pF. Drawn, the bottom plates and wiring add about 5 pF to C(0), so the
+* bank spans about 3.0:1 and reaches both ends of the untrimmed pole with a code to spare.
+xcf0 top vss cap_cmim w=60.4u l=60.4u
+xcf1 top vss cap_cmim w=60.4u l=60.4u
+xcf2 top vss cap_cmim w=60.4u l=60.4u
+xcf3 top vss cap_cmim w=60.4u l=60.4u
+xcf4 top vss cap_cmim w=60.4u l=60.4u
+xcf5 top vss cap_cmim w=60.4u l=60.4u
+xcf6 top vss cap_cmim w=60.4u l=60.4u
+xcf7 top vss cap_cmim w=60.4u l=60.4u
+xcf8 top vss cap_cmim w=60.4u l=60.4u
+xcf9 top vss cap_cmim w=60.4u l=60.4u
+xcf10 top vss cap_cmim w=60.4u l=60.4u
+xcf11 top vss cap_cmim w=60.4u l=60.4u
+xcf12 top vss cap_cmim w=60.4u l=60.4u
+xcf13 top vss cap_cmim w=60.4u l=60.4u
+xcf14 top vss cap_cmim w=60.4u l=60.4u
+xcf15 top vss cap_cmim w=60.4u l=60.4u
+xcf16 top vss cap_cmim w=60.4u l=60.4u
+xcf17 top vss cap_cmim w=60.4u l=60.4u
+xcf18 top vss cap_cmim w=60.4u l=60.4u
+xcf19 top vss cap_cmim w=60.4u l=60.4u
+xcf20 top vss cap_cmim w=60.4u l=60.4u
+xcf21 top vss cap_cmim w=60.4u l=60.4u
+xcf22 top vss cap_cmim w=60.4u l=60.4u
+xcf23 top vss cap_cmim w=60.4u l=60.4u
+xcf24 top vss cap_cmim w=60.4u l=60.4u
+xcf25 top vss cap_cmim w=60.4u l=60.4u
+xcf26 top vss cap_cmim w=60.4u l=60.4u
+xcf27 top vss cap_cmim w=60.4u l=60.4u
+xcf28 top vss cap_cmim w=60.4u l=60.4u
+xcf29 top vss cap_cmim w=60.4u l=60.4u
+xcf30 top vss cap_cmim w=60.4u l=60.4u
+xcf31 top vss cap_cmim w=60.4u l=60.4u
 
 * CODE RECEIVERS
 * minimum inverter, then a 1 um buffer that settles within a code step

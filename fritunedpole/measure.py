@@ -6,9 +6,9 @@ import numpy as np
 
 TARGET_POLE_HZ = 1.0e6
 
-# cap_bank law: C(code) = fixed + code * unit. The drawn fixed section is 30 units of 5.65 pF plus about
-# 5 pF of bottom plates and wiring, 30.5 units of the 5.73 pF bit unit in all.
-BANK_FIXED_UNITS = 30.5
+# cap_bank law: C(code) = fixed + code * unit. The drawn fixed section is 31 units of 5.65 pF plus about
+# 5 pF of bottom plates and wiring, 31.5 units of the 5.73 pF bit unit in all.
+BANK_FIXED_UNITS = 31.5
 BANK_TOP_CODE = 63
 
 

@@ -19,8 +19,8 @@ DIVIDER_ARM_N = (5, 12, 19, 26, 33)
 LATTICE_RES = (0.5, 575.0)
 LATTICE_RES_COUNT = 4              # a side, in series
 LATTICE_CAP = (36.5, 36.5)
-BANK_FIXED_UNITS = 30
-BANK_FIXED_CAP = (61.3, 61.3)
+BANK_FIXED_UNITS = 32
+BANK_FIXED_CAP = (60.4, 60.4)
 BANK_BIT_CAP = (61.8, 61.8)
 BANK_BITS = 6
 BANK_SWITCH_FINGER = 5.0           # one finger a unit
@@ -389,9 +389,8 @@ def bank_plan():
     kinds = []
     for count in range(1, 2 ** (BANK_BITS - 1)):
         kinds.append(BANK_BITS - 1 - ((count & -count).bit_length() - 1))
-        if count % 2 == 0 and kinds.count("fixed") * 2 < BANK_FIXED_UNITS:
+        if count % 2 == 0 or count == 2 ** (BANK_BITS - 1) - 1:
             kinds.append("fixed")
-    kinds += ["dummy"] * (len(walk) - len(kinds))
     assert len(kinds) == len(walk) and kinds.count("fixed") * 2 == BANK_FIXED_UNITS
     plan = {}
     for (row, column), kind in zip(walk, kinds):

@@ -210,7 +210,7 @@ def test_worst_rejects_missing_and_garbled():
 # CODES
 
 def test_target_code_from_mid_scale():
-    # 1.3 MHz at code 32 needs C larger by 1.3, so code (30.5 + 32) * 1.3 - 30.5 = 50.75
+    # 1.3 MHz at code 32 needs C larger by 1.3, so code (31.5 + 32) * 1.3 - 31.5 = 51.05
     assert measure.target_code(1.3e6, 32) == 51
     assert measure.target_code(1.0e6, 32) == 32
     assert measure.target_code(0.7e6, 32) == 13
