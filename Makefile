@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl packages layout layout-pictures test receive detector-stand-in signoff clean
+.PHONY: all build tables tables-check rtl cosim packages layout layout-pictures test receive detector-stand-in signoff clean
 
 all: build test
 
-build: tables-check rtl layout
+build: tables-check rtl cosim layout
 
 tables:
 	$(PYTHON) tables/gmid.py --out tables
@@ -21,6 +21,12 @@ tables-check:
 
 rtl:
 	verilator --lint-only -Wall rtl/cal_controller.sv
+
+# The controller as a d_cosim library for the plain decks that run the whole circuit.
+cosim: build/cosim/controller_cosim.so
+
+build/cosim/controller_cosim.so: rtl/cal_controller.sv fritunedpole/detector.py
+	$(PYTHON) -c 'from pathlib import Path; from fritunedpole.detector import build_controller; build_controller(Path("build/cosim"))'
 
 # Python packages that the tests, the layout script and the benches import, so that every target below
 # runs on a fresh machine.

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +12,7 @@ import numpy as np
 
 from fritunedpole import kit, measure
 from fritunedpole.bench import BenchError, corner_environment, ptat_bias, signoff_spiceinit
+from fritunedpole.detector import LOGIC_INPUTS, LOGIC_OUTPUTS, build_controller
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,16 +29,98 @@ TONE_COMMON_MODE = 0.7
 MID_SCALE = 32
 ALIGN_PERIODS = 24                # quiet run for the drivers' delay, 10 ns
 
+# CONTROLLER TIMING
+CLOCK_PERIOD = 250e-9
+CLOCK_EDGE = 1e-9
+FIRST_CLOCK_EDGE = 10e-9
+RESET_RELEASE = 5e-9
+LOGIC_EDGE = 100e-12
+LOGIC_DELAY = 100e-12
+CHECK_FROM = 1e-9                 # the code is on the pins well before this
+CODE_PINS = [f"code{bit}" for bit in range(5, -1, -1)]
+CONTROL_PINS = ["det_en", "int_rst", "chop", "strobe"]
 
 
+# CONTROLLER
+
+def controller_ties(code, cmp_out="cmp_out"):
+    """Analog nodes on the controller's inputs, in the wrapper's order. Mid-scale comes from bypass and
+    any other code from the controller's test code."""
+    forced = code != MID_SCALE
+    ties = {"cmp_out": cmp_out, "test_code_en": "vdd_lo" if forced else "0", "bypass": "vdd_lo",
+            "cal_en": "0", "rst_n": "rst_n", "clk": "clk"}
+    for bit in range(6):
+        ties[f"test_code{bit}"] = "vdd_lo" if forced and (code >> bit) & 1 else "0"
+    return [ties[name] for name in LOGIC_INPUTS]
 
 
-def code_sources(code, vdd_lo):
+def controller_lines(code, library, vdd_lo, pins, cmp_out="cmp_out"):
+    """The controller through d_cosim, its clock and reset, and a code_buffer on each driven pin."""
+    clock_high = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    threshold = vdd_lo / 2
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    bridged = [name for name in LOGIC_OUTPUTS if name in pins]
+    return [
+        "* CONTROLLER CLOCK AND RESET, CMOS through rsil",
+        f"vclk clk_source 0 pulse(0 {vdd_lo} {FIRST_CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+        f"{clock_high:.6g} {CLOCK_PERIOD:.6g})",
+        "xrclk clk_source clk 0 rsil w=1u l=40u b=0",
+        f"vrst_n rst_n_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + LOGIC_EDGE:.6g} {vdd_lo})",
+        "xrrst_n rst_n_source rst_n 0 rsil w=1u l=40u b=0",
+        "cw_clk clk 0 5f",
+        "cw_rst_n rst_n 0 5f",
+        "",
+        "* CONTROLLER, Verilator through d_cosim",
+        f".model logic_in adc_bridge(in_low={threshold} in_high={threshold} rise_delay=10p fall_delay=10p)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd_lo} t_rise={LOGIC_EDGE:.6g} t_fall={LOGIC_EDGE:.6g})",
+        f".model controller d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.6g}",
+        f"aread [{' '.join(controller_ties(code, cmp_out))}] [{digital_in}] logic_in",
+        f"alogic [{digital_in}] [{digital_out}] controller",
+        f"adrive [{' '.join(f'd_{name}' for name in bridged)}] [{' '.join(f'{name}_logic' for name in bridged)}] "
+        "logic_out",
+        "",
+        "* CODE AND DETECTOR CONTROL BUFFERS",
+        *[f"xbuffer_{name} {name}_logic {name} vdd_lo 0 code_buffer" for name in bridged],
+    ]
+
+
+def pin_measures(pins, code, vdd_lo, stop):
+    """Each pin's range over the record, and when each code bit that is set first crosses half of vdd_lo."""
     lines = []
-    for bit in range(5, -1, -1):
-        level = vdd_lo if (code >> bit) & 1 else 0.0
-        lines.append(f"vcode{bit} code{bit} 0 {level}")
-    return "\n".join(lines)
+    for name in pins:
+        lines += [f"meas tran {name}_low min v({name}) from={CHECK_FROM:.6g} to={stop:.6g}",
+                  f"meas tran {name}_high max v({name}) from={CHECK_FROM:.6g} to={stop:.6g}"]
+    lines += [f"meas tran code{bit}_ready when v(code{bit})={vdd_lo / 2} rise=1"
+              for bit in range(6) if (code >> bit) & 1]
+    return lines
+
+
+def read_measures(log, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if match:
+            values[name] = float(match.group(1))
+    return values
+
+
+def pin_code(levels, vdd_lo, controls=CONTROL_PINS, margin=0.1):
+    """The code that the pins hold, from each pin's lowest and highest level over the record. Every pin
+    must stay within margin of one rail, and the detector controls must stay low."""
+    code = 0
+    for name in CODE_PINS + list(controls):
+        if f"{name}_low" not in levels or f"{name}_high" not in levels:
+            raise BenchError(f"no level measured on {name}")
+        low, high = levels[f"{name}_low"], levels[f"{name}_high"]
+        if high < margin * vdd_lo:
+            continue
+        if name in CODE_PINS and low > (1 - margin) * vdd_lo:
+            code |= 1 << int(name[-1])
+            continue
+        held = "held low or high" if name in CODE_PINS else "held low"
+        raise BenchError(f"{name} between {low:.3f} and {high:.3f} V over the record, not {held}")
+    return code
 
 
 def common_lines(environment):
@@ -59,8 +143,7 @@ def calibration_path():
     """Drivers, servo, mixer and banks with the biquad's input cell as the load, for a quick pole fit."""
     return "\n".join([
         ".subckt mixer_path rf lo_p lo_n lo_en if_p if_n ibias vcm",
-        "+ code5 code4 code3 code2 code1 code0 vdd vdd_lo vss",
-        "vdet_en det_en vss 0",
+        "+ code5 code4 code3 code2 code1 code0 det_en vdd vdd_lo vss",
         "xbias ibias det_en ib_servo ib_load ib_spare1 ib_spare2 ib_spare3 ib_inj1 ib_inj2 ib_sq vdd vss bias",
         "xdrive_p lo_p lo_en duty gate_p hold vdd_lo vss lo_driver",
         "xdrive_n lo_n lo_en duty gate_n hold_spare vdd_lo vss lo_driver",
@@ -81,7 +164,7 @@ def calibration_path():
     ])
 
 
-def transient_deck(environment, code, phase_degrees, whole=True):
+def transient_deck(environment, code, phase_degrees, library, whole=True):
     """The record with the tone at phase_degrees, or with phase_degrees None the short quiet run that
     saves the switch gate for the tone's alignment."""
     vdd, vdd_lo, common = common_lines(environment)
@@ -94,13 +177,12 @@ def transient_deck(environment, code, phase_degrees, whole=True):
     step = LO_PERIOD / STEPS_PER_PERIOD
     high = LO_PERIOD / 2 - LO_EDGE
     if whole:
+        pins = CODE_PINS + CONTROL_PINS
         circuit = [
             f".include {ROOT / 'circuits' / 'fritunedpole.spice'}",
-            "* DETECTOR OFF",
-            "vdet_en det_en 0 0",
-            "vint_rst int_rst 0 0",
-            "vchop chop 0 0",
-            "vstrobe strobe 0 0",
+            *controller_lines(code, library, vdd_lo, pins),
+            "",
+            "* DETECTOR TONE QUIET",
             f"vtone_p tone_p 0 {TONE_COMMON_MODE}",
             f"vtone_n tone_n 0 {TONE_COMMON_MODE}",
             "* ADC LOAD",
@@ -112,10 +194,13 @@ def transient_deck(environment, code, phase_degrees, whole=True):
         probes = "v(xdut.if_p) v(xdut.if_n) v(bb_p) v(bb_n)"
         gate = "v(xdut.gate_p)"
     else:
+        pins = CODE_PINS + ["det_en"]
         circuit = [
             calibration_path(),
+            *controller_lines(code, library, vdd_lo, pins, cmp_out="0"),
+            "",
             "xdut rf lo_p lo_n lo_en if_p if_n ibias vcm",
-            "+ code5 code4 code3 code2 code1 code0 vdd vdd_lo 0 mixer_path",
+            "+ code5 code4 code3 code2 code1 code0 det_en vdd vdd_lo 0 mixer_path",
         ]
         probes = "v(if_p) v(if_n) v(if_p) v(if_n)"
         gate = "v(xdut.gate_p)"
@@ -136,15 +221,15 @@ def transient_deck(environment, code, phase_degrees, whole=True):
         f"vrf rf_source 0 sin({VCM} {amplitude} {LO_HZ} {tone_start} 0 {phase_degrees:.4f})",
         "xrsource rf_source rf 0 rsil w=2u l=56.4u b=0",
         "",
-        "* CODE IN BYPASS",
-        code_sources(code, vdd_lo),
-        "",
         *circuit,
         "",
         ".control",
         "option interp",
-        f"save {probes}",
+        # The controller's event-driven instances would drop trtol to 1 and double the time points.
+        "set xtrtol=7",
+        f"save {probes} " + " ".join(f"v({name})" for name in pins),
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        *pin_measures(pins, code, vdd_lo, stop),
         "set wr_singlescale",
         f"wrdata step.txt {probes}",
         "echo transient done",
@@ -225,25 +310,52 @@ def fit_transient(folder):
     return gain / RF_AMPLITUDE, pole
 
 
-def aligned_phase(code, folder, environment, whole=True):
+def record_stop():
+    return LO_ENABLE_AT + (TONE_START_PERIODS + RECORD_PERIODS) * LO_PERIOD
+
+
+def controller_check(run, name, code, vdd_lo, whole):
+    """The code and detector controls that the controller held on the pins, and when the code arrived."""
+    log = (run / f"{name}.log").read_text()
+    controls = CONTROL_PINS if whole else ["det_en"]
+    names = [f"{pin}_{end}" for pin in CODE_PINS + controls for end in ("low", "high")]
+    names += [f"code{bit}_ready" for bit in range(6) if (code >> bit) & 1]
+    values = read_measures(log, names)
+    found = pin_code(values, vdd_lo, controls)
+    if found != code:
+        raise BenchError(f"the pins held code {found} in {run}, not {code}")
+    ready = [values.get(f"code{bit}_ready") for bit in range(6) if (code >> bit) & 1]
+    if None in ready:
+        raise BenchError(f"no arrival of code {code} measured in {run}")
+    return max(ready, default=0.0)
+
+
+def aligned_phase(code, folder, environment, library, whole=True):
     """Tone phase that puts the RF peak in the middle of the switch's window, from a short quiet run."""
     run = Path(folder) / f"{'whole' if whole else 'path'}_code{code}_align"
-    run_deck(run, "align", transient_deck(environment, code, None, whole), "transient done")
+    vdd_lo = float(environment["SIGNOFF_VDD_LO"])
+    run_deck(run, "align", transient_deck(environment, code, None, library, whole), "transient done")
+    controller_check(run, "align", code, vdd_lo, whole)
     data = np.loadtxt(run / "step.txt", skiprows=1, ndmin=2)
     if data.shape[1] != 2 or data.shape[0] < 100:
         raise BenchError(f"{run / 'step.txt'} holds no usable gate record")
-    vdd_lo = float(environment["SIGNOFF_VDD_LO"])
     tone_start = LO_ENABLE_AT + TONE_START_PERIODS * LO_PERIOD
     return measure.aligned_tone_phase(data[:, 0], data[:, 1], vdd_lo / 2, LO_HZ, tone_start)
 
 
-def mixer_fit(code, folder, environment=None, whole=True):
-    """Gain and pole of the mixer at one code, with the tone aligned to the drivers' delay."""
+def mixer_fit(code, folder, environment=None, whole=True, library=None):
+    """Gain and pole of the mixer at one code, with the tone aligned to the drivers' delay and the code
+    held by the controller."""
     environment = environment or corner_environment()
-    folder = Path(folder)
-    phase = aligned_phase(code, folder, environment, whole)
+    folder = Path(folder).resolve()
+    library = library or build_controller(folder / "controller")
+    phase = aligned_phase(code, folder, environment, library, whole)
     run = folder / f"{'whole' if whole else 'path'}_code{code}"
-    run_deck(run, "step", transient_deck(environment, code, phase, whole), "transient done")
+    run_deck(run, "step", transient_deck(environment, code, phase, library, whole), "transient done")
+    ready = controller_check(run, "step", code, float(environment["SIGNOFF_VDD_LO"]), whole)
+    source = "bypass" if code == MID_SCALE else "test code"
+    print(f"controller: code {code} from {source} on the pins {ready * 1e9:.2f} ns after start, "
+          f"held to {record_stop() * 1e9:.0f} ns with the detector controls low")
     gain, pole = fit_transient(run)
     return abs(gain), pole, phase
 
@@ -283,9 +395,10 @@ def main():
     arguments = parser.parse_args()
     try:
         environment = corner_environment()
-        folder = Path(environment["SIGNOFF_DIR"])
+        folder = Path(environment["SIGNOFF_DIR"]).resolve()
+        library = build_controller(folder / "controller")
         if arguments.path_pole:
-            gain, pole, phase = mixer_fit(MID_SCALE, folder, environment, whole=False)
+            gain, pole, phase = mixer_fit(MID_SCALE, folder, environment, whole=False, library=library)
             code = measure.target_code(pole, MID_SCALE)
             print(f"calibration path at code {MID_SCALE}: mixer gain {gain:.4f}, tone phase {phase:.1f} degrees")
             print(f"pole_mhz = {pole / 1e6:.4f}")
@@ -300,15 +413,17 @@ def main():
             if arguments.searched_code:
                 # The search is not joined to this bench yet, so the code comes from a pole fitted at
                 # mid-scale on the calibration path.
-                path_pole = mixer_fit(MID_SCALE, folder, environment, whole=False)[1]
+                path_pole = mixer_fit(MID_SCALE, folder, environment, whole=False, library=library)[1]
                 code = measure.target_code(path_pole, MID_SCALE)
                 print(f"calibration path: pole {path_pole / 1e6:.4f} MHz at code {MID_SCALE}")
-                print(f"searched code {code}, computed from that pole in place of the search")
+                print(f"searched code {code}, computed from that pole in place of the search and held "
+                      "through the controller's test code")
             else:
                 code = MID_SCALE
             # The rejection takes its pole from the calibration path too, which costs a third of the
             # whole circuit's CPU and carries the same mixer, drivers, servo, banks and input load.
-            gain, pole, phase = mixer_fit(code, folder, environment, whole=not arguments.searched_code)
+            gain, pole, phase = mixer_fit(code, folder, environment, whole=not arguments.searched_code,
+                                          library=library)
             frequency, biquad = biquad_job.result()
         print(f"tone phase {phase:.1f} degrees, aligned to the falling edge of gate_p")
         found = report("calibration path" if arguments.searched_code else "whole circuit", code, gain, pole,
