@@ -31,13 +31,17 @@ xrlo_en lo_en_source lo_en 0 rsil w=2u l=13.6u b=0
 vrf rf_source 0 0.3
 xrsource rf_source rf 0 rsil w=2u l=56.4u b=0
 
-* DIFFERENTIAL TEST CURRENT
-* About 25 uA into each output through 20 kohm of rsil, the same for mixer and replica. The
-* zero-volt sources only measure the currents that reach each block.
-vtest_p test_p 0 0.8
-vtest_n test_n 0 -0.2
-xrtm_p test_p if_p 0 rsil w=0.5u l=1433u b=0
-xrtm_n test_n if_n 0 rsil w=0.5u l=1433u b=0
+* TEST LEVELS
+* The mixer outputs are held through 25 ohm at about 12 mV from vcm, then stepped at 172 ns to
+* 50 mV, the peak level of the calibration tone. The replica gets about 25 uA and then 100 uA
+* through 20 kohm, which puts it at the same levels. The zero-volt sources measure the currents
+* that reach each block, and the ratio of mean voltage to mean current is Reff at each level.
+vlevel_p level_p 0 pwl(0 0.3125 172n 0.3125 173n 0.3525)
+vlevel_n level_n 0 pwl(0 0.2875 172n 0.2875 173n 0.2475)
+xrlevel_p level_p if_p 0 rsil w=10u l=35.7u b=0
+xrlevel_n level_n if_n 0 rsil w=10u l=35.7u b=0
+vtest_p test_p 0 pwl(0 0.8 172n 0.8 173n 2.35)
+vtest_n test_n 0 pwl(0 -0.2 172n -0.2 173n -1.75)
 xrtr_p test_p rep_feed_p 0 rsil w=0.5u l=1433u b=0
 xrtr_n test_n rep_feed_n 0 rsil w=0.5u l=1433u b=0
 vmeter_rep_p rep_feed_p rep_p 0
@@ -68,32 +72,41 @@ cw_if_n if_n 0 60f
 cw_rep_p rep_p 0 15f
 cw_rep_n rep_n 0 15f
 
-* Outputs start near their settled test level, so the 150 ns window sees no pole transient.
-.ic v(if_p)=0.3123 v(if_n)=0.2877
+* Outputs start at their first level, so the first window sees no pole transient.
+.ic v(if_p)=0.3125 v(if_n)=0.2875
 
 .control
 save v(duty) v(if_p) v(if_n) v(rep_p) v(rep_n) i(vmeter_mix_p) i(vmeter_mix_n) i(vmeter_rep_p) i(vmeter_rep_n)
-tran 20p 211n
+tran 20p 225n
 
-* Window of 120 whole LO periods, starting 160 ns after lo_en rises.
+* Windows of 48 and 60 whole LO periods: the servo settled, then the tone's level after five of
+* the outputs' time constants.
 let v_mixer = v(if_p)-v(if_n)
 let i_mixer = i(vmeter_mix_p)-i(vmeter_mix_n)
 let v_replica = v(rep_p)-v(rep_n)
 let i_replica = i(vmeter_rep_p)-i(vmeter_rep_n)
-meas tran vmix avg v_mixer from=161n to=211n
-meas tran imix avg i_mixer from=161n to=211n
-meas tran vrep avg v_replica from=161n to=211n
-meas tran irep avg i_replica from=161n to=211n
-meas tran duty_final avg v(duty) from=161n to=211n
-let reff_error_pct = 100*((vmix/imix)/(vrep/irep) - 1)
+meas tran vmix avg v_mixer from=150n to=170n
+meas tran imix avg i_mixer from=150n to=170n
+meas tran vrep avg v_replica from=150n to=170n
+meas tran irep avg i_replica from=150n to=170n
+meas tran duty_final avg v(duty) from=150n to=170n
+meas tran vmix_tone avg v_mixer from=200n to=225n
+meas tran imix_tone avg i_mixer from=200n to=225n
+meas tran vrep_tone avg v_replica from=200n to=225n
+meas tran irep_tone avg i_replica from=200n to=225n
+let reff_mixer = vmix/imix
+let reff_replica = vrep/irep
+let reff_error_pct = 100*(reff_mixer/reff_replica - 1)
+let reff_tone_mixer = vmix_tone/imix_tone
+let reff_tone_replica = vrep_tone/irep_tone
+let reff_tone_error_pct = 100*(reff_tone_mixer/reff_tone_replica - 1)
+let tone_level_mv = 500*vmix_tone
 
 * Settled once the duty stays within 8 mV (about 1% of Reff) of its final value.
 let deviation = abs(v(duty) - duty_final)
-let outside = deviation gt 8m
+let outside = (deviation gt 8m) and (time lt 170n)
 let settle_ns = 1e9*(vecmax(outside*time) - 1n)
-let reff_mixer = vmix/imix
-let reff_replica = vrep/irep
-print reff_mixer reff_replica
-print reff_error_pct settle_ns
+print reff_mixer reff_replica reff_tone_mixer reff_tone_replica tone_level_mv
+print reff_error_pct reff_tone_error_pct settle_ns
 .endc
 .end
