@@ -79,8 +79,8 @@ cw_rep_n rep_n 0 15f
 save v(duty) v(if_p) v(if_n) v(rep_p) v(rep_n) i(vmeter_mix_p) i(vmeter_mix_n) i(vmeter_rep_p) i(vmeter_rep_n)
 tran 20p 225n
 
-* Windows of 48 and 60 whole LO periods: the servo settled, then the tone's level after five of
-* the outputs' time constants.
+* Windows of 48 and 60 whole LO periods: the servo settled, then the tone's level after about four
+* of the outputs' time constants.
 let v_mixer = v(if_p)-v(if_n)
 let i_mixer = i(vmeter_mix_p)-i(vmeter_mix_n)
 let v_replica = v(rep_p)-v(rep_n)
@@ -102,11 +102,16 @@ let reff_tone_replica = vrep_tone/irep_tone
 let reff_tone_error_pct = 100*(reff_tone_mixer/reff_tone_replica - 1)
 let tone_level_mv = 500*vmix_tone
 
+* Between the two levels, which removes any offset current of the switching mixer from the ratio.
+let reff_incremental_mixer = (vmix_tone - vmix)/(imix_tone - imix)
+let reff_incremental_replica = (vrep_tone - vrep)/(irep_tone - irep)
+let reff_incremental_error_pct = 100*(reff_incremental_mixer/reff_incremental_replica - 1)
+
 * Settled once the duty stays within 8 mV (about 1% of Reff) of its final value.
 let deviation = abs(v(duty) - duty_final)
 let outside = (deviation gt 8m) and (time lt 170n)
 let settle_ns = 1e9*(vecmax(outside*time) - 1n)
 print reff_mixer reff_replica reff_tone_mixer reff_tone_replica tone_level_mv
-print reff_error_pct reff_tone_error_pct settle_ns
+print reff_error_pct reff_tone_error_pct reff_incremental_error_pct settle_ns
 .endc
 .end
