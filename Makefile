@@ -45,7 +45,7 @@ test: packages
 receive: layout
 	signoff sim $(CONFIG) receive --corner $(CORNER)
 
-signoff: layout
+signoff: layout cosim
 	signoff run $(CONFIG)
 
 clean:

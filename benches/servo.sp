@@ -63,11 +63,6 @@ cw_gate_p gate_p 0 25f
 cw_gate_n gate_n 0 25f
 cw_hold hold 0 10f
 cw_duty duty 0 5f
-cw_rf rf 0 20f
-cw_if_p if_p 0 60f
-cw_if_n if_n 0 60f
-cw_rep_p rep_p 0 15f
-cw_rep_n rep_n 0 15f
 
 .control
 save v(duty) v(step_source) v(lo_p_source) i(vmeter_lo) i(vmeter_servo) v(vdd) v(vdd_lo)

@@ -228,7 +228,6 @@ def mixer_lines(vdd_lo):
         "cw_gate_n gate_n 0 25f",
         "cw_hold hold 0 10f",
         "cw_duty duty 0 5f",
-        "cw_rf rf 0 20f",
     ]
 
 
@@ -296,10 +295,6 @@ def detector_lines():
         "vsense_rep_n inj_rep_n rep_n 0",
         "",
         "* WIRE LOADS",
-        "cw_if_p if_p 0 60f",
-        "cw_if_n if_n 0 60f",
-        "cw_rep_p rep_p 0 15f",
-        "cw_rep_n rep_n 0 15f",
         "cw_square_p square_p 0 5f",
         "cw_square_n square_n 0 5f",
         "cw_filter_p filter_p 0 5f",
