@@ -34,31 +34,7 @@ Two choices set this design apart from a passive mixer driven by a small sine:
                                         +--> code[5:0], cal_done, detector controls
 ```
 
-## Results
-
-All figures below are from schematic simulation (transistors with junction areas and estimated wire
-loads, no layout yet) in the sign-off run of 2026-12-21 on a fresh clone, described in doc/runs.md.
-Rows marked open stand on the pending list with their reasons.
-
-| Figure | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Conversion gain at 500 kHz, mid-scale code | at least 10 dB | 15.2 dB | 4.6 dB | 15.5 dB | met at tt and fast, open at slow |
-| Rejection at 5 MHz, code from the fitted pole | at least 32 dB | 41.8 dB | 39.0 dB | 39.4 dB | met on the schematic |
-| CMFB phase margin, worst loop | at least 50 deg | 90.1 deg | 90.4 deg | 89.8 deg | met |
-| Duty servo phase margin | at least 50 deg | 63.2 deg | -95.5 deg | 55.0 deg | open at slow |
-| Start-up to every common mode within 10 mV | at most 10 us | 1.68 us | 2.01 us | 1.53 us | met |
-| Power at 2.48 GHz, detector off | at most 2.5 mW | 1.40 mW | | | met |
-| Input noise at 500 kHz, estimate from .noise (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | | | met |
-| Mixer Reff against the replica (project row, see doc/runs.md for the rerun with the bias block) | within 1% | +0.89% | -54.3% | +1.88% | open |
-| Servo settling after lo_en (project row) | at most 150 ns | 97 ns | 210 ns | 60 ns | open at slow |
-| Detector decisions with a replica stand-in (project row) | no wrong decision | 1 | 2 | 0 | open |
-
-The same run gives the untrimmed spread at mid-scale (code 32): mixer pole 0.871 MHz at tt, 0.611 MHz at
-slow and 0.995 MHz at fast, with the combined corner at 0.950, 0.760 and 1.061 MHz. The slow figures come
-from a mixer whose LO driver does not switch fully, so they are not the real spread.
-
-The calibration model, the controller's own testbenches and flow, and the layout are not built yet, so
-the rows on the calibrated pole, calibration time, IIP3, model agreement, logic and slack are open.
+RESULTS_PLACEHOLDER
 
 ## Tools
 
@@ -67,8 +43,9 @@ It runs the project's benches at the locked corners and holds each figure to the
 run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing
 item on the pending list (signoff/pending).
 
-Other tools: ngspice with the IHP SG13G2 PDK under PDK_ROOT, Verilator and Icarus Verilog, Python 3
-with the packages in requirements.txt.
+Other tools: ngspice with the IHP SG13G2 PDK under PDK_ROOT, KLayout, Magic and Netgen (through
+signoff), Verilator and Icarus Verilog, and Python 3 with the packages in requirements.txt (gdstk draws
+the core).
 
 ## Use
 
@@ -80,18 +57,24 @@ Run the tests:
 
     make test
 
-`make tables` rebuilds the sizing tables, `make signoff` runs the whole sign-off, and `.ci/run` does
-what CI does.
+Both install the Python packages first, and `make receive` draws the core, whose extracted netlists the
+bench simulates. `make tables` rebuilds the sizing tables, `make layout` writes the core's GDS under
+build/layout, `make cosim` builds the controller for the plain decks, `make signoff` runs the whole
+sign-off, and `.ci/run` does what CI does. `make detector-full-lo` runs the detector's decision pair
+with the LO running, which takes several CPU-hours a decision and is recorded in doc/runs.md, never run in
+CI. records/crossings.toml holds the corners beyond the sign-off corners, run by hand with `signoff sim`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the biquad and the top level (fritunedpole.spice) |
+| layout/ | the gdstk script that draws mixer_core, replica, attenuator and cap_bank, and its plot script |
 | benches/ | plain ngspice testbenches |
 | fritunedpole/ | measurement code and the command benches (receive, detector) |
 | rtl/ | the calibration controller |
 | tables/ | gm/ID, switch and delay tables and the scripts that generate them |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit and one for each drawn cell), the locked limits and the pending list |
+| records/ | configurations of the runs recorded outside CI (crossings, full-LO decisions) |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, run records and the layout pictures |

@@ -188,3 +188,41 @@ Found while drawing and checking mixer_core, replica, attenuator and cap_bank on
   substrate, which any layout has.
 - **Extracted attenuator ratio 0.2% low**, from coupling between the outputs and from each output to its own
   side's divider node. Reordered tracks bring the loss to 0.1%.
+
+## Duty servo, third cut
+
+Scratch copies of the servo and reff testbenches and `signoff sim` runs on 2026-12-22 (schematic).
+
+- **The old seed spread was not the amplifier's offset.** Seed 1 read -8.8% in the 150 to 170 ns window and
+  -0.4% at 200 to 225 ns, so the chopped servo had not settled in the window, and shifting each amplifier
+  group by its sigma moved Reff by less than 0.02%. The chopping was removed, and the amplifier's offset is
+  now stored while lo_en is low.
+- **Inputs connected at the lo_en edge drove the integrator into the rails,** because the sense nodes start
+  30 mV away from their running levels. The inputs stay shorted for about 10 ns after lo_en rises.
+- **Phase margin near 39 degrees** with a 50 fF Miller capacitor. The 12 um, L 4 um second stage put 0.4 pF
+  on its input node. The second stage is 2 um, L 1 um at 10 uA now.
+- **Dummy 1.5% away from the mixer at the same duty,** because 1 pF sense holds are small against the
+  dummy's rf node. Holds of 4 pF bring it to 0.6%.
+- **The servo's own sense current moved the mixer's Reff** by about 1% between 6 and 38 uA, through the
+  loading of the gate lines. The sources are 10 uA.
+- **Drivers and servo drew 1.825 mW at 2.48 GHz** with the new driver. Smaller servo currents give 1.789 mW.
+- **The servo settles at the ends of the duty range at slow and fast** (0.13 V and 0.78 V), where the
+  driver's gain in ps per mV falls about tenfold. Open. The driver's range must be centred so that the
+  settled duty sits near mid-range at every corner.
+- **The replica compresses at slow.** From 12 to 50 mV at the nodes it moves 6%, the mixer 1%, which gives
+  -5.4% at the tone's level. Open.
+- **Driver mismatch reads as resistance.** With only the two LO drivers mismatched, seed 1 moves the mixer
+  +4.8%. Their phase mismatch gives the dummy an offset current, which a one-polarity comparison reads as
+  resistance. Open. The next step is to reverse the sense current slowly with the amplifier's inputs
+  swapped in step.
+- **Threshold shifts that did nothing.** A delvto passed as an instance parameter had no effect while the
+  kit's bondpad library was included. The shifts were run in decks without that include.
+
+## Controller in the whole-circuit testbenches
+
+- **trtol falls to 1 when XSPICE devices are present,** silently, which doubled the time points of the
+  alignment run. Each deck sets `xtrtol=7` in its control block, which restores them.
+- **A running clock in the start-up testbench** made every edge a breakpoint of the 20 us transient (18 s
+  became 77 s). The clock is held low there, because the reference stops with the LO, and the reset is held
+  through the supply ramp.
+- **`>` in a control block is read as a redirect.** The testbenches use `gt`.

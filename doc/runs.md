@@ -1,68 +1,195 @@
 # Runs
 
-Every figure here comes from schematic simulation: transistors with junction areas and estimated wire
-loads, since no block is drawn yet.
+Each figure below names the run that made it and says what it was simulated on. "Schematic" means
+transistors with junction areas and estimated wire loads. "Extracted" means that mixer_core, replica,
+attenuator and cap_bank come from their drawn layouts (capacitance only) while the rest stays schematic,
+which is what every run of signoff/fritunedpole.toml does since the core was drawn.
 
-## Sign-off run of 2026-12-21
+## Sign-off run of 2026-12-22
 
-`.ci/run` on a fresh clone with an empty HOME, on an 8-core machine, at commit 99256cc took 27 min 55 s
-of wall time and 205 CPU-minutes. It ran the table check, the controller's lint, the tests (35 passed) and
-`signoff run` on signoff/fritunedpole.toml, which ended SIGNOFF OPEN. The planted CMFB fault was caught.
-An earlier run of the same day, before the missed rows were on the pending list, gave the same figures
-and ended SIGNOFF FAIL. The measured rows are below, and those that missed are on the pending list.
+SIGNOFF_RUN_PLACEHOLDER
 
-| Row | tt | slow | fast | Limit |
+## LO driver
+
+The redesigned driver (plain inverter, NAND enable stage with a duty branch beside its pull-up, fan-out
+near 3 and 2 for the last two stages) was run with `signoff sim` of the lo_driver testbench, which drives
+three driver pairs at the duty pin's two ends and its middle, each loaded by a mixer_core and the servo's
+switches (schematic, 2026-12-22). Levels are the worst over the six gates: the highest low level and the
+largest drop of the high level below vdd_lo, negative where the gate overshoots the rail. The high time is
+that of gate_p at half swing, at 2.4 GHz (208.3 ps is exactly half a period).
+
+| Corner | low (mV) | high drop (mV) | 20-80% edge (ps) | high time at duty 0, mid, top (ps) |
 |---|---|---|---|---|
-| receive_typical, conversion_gain (dB) | 15.243 | 4.615 | 15.451 | at least 10 |
-| rejection (dB) | 41.845 (code 24) | 38.950 (code 0) | 39.392 (code 31) | at least 32 |
-| cmfb_phase_margin (deg) | 90.149 | 90.426 | 89.848 | at least 50 |
-| servo_phase_margin (deg) | 63.179 | -95.548 | 54.979 | at least 50 |
-| startup (us) | 1.683 | 2.009 | 1.528 | at most 10 |
-| power (mW) | 1.398 | | | at most 2.5 |
-| input_noise, stretch (nV/rtHz) | 21.3 | | | at most 25 |
-| reff_match (%) | +0.892 | -54.264 | +1.879 | -1 to 1 |
-| reff_match_mismatch, 8 seeds at tt (%) | -4.41 to +9.28 | | | -1 to 1 |
-| servo_settle (ns) | 97.2 | 210 | 59.6 | at most 150 |
-| detector_stand_in (wrong decisions) | 1 | 2 | 0 | 0 |
+| tt | -22.2 | -40.8 | 37.1 | 240.9, 204.3, 193.9 |
+| slow (ss, 1.08 V, -40 C) | -38.6 | -12.2 | 46.3 | 267.3, 156.6, 164.1 |
+| fast (ff, 1.32 V, 85 C) | -19.1 | -33.2 | 30.7 | 232.8, 217.0, 203.5 |
+| ff, 1.08 V, 85 C | -17.9 | -30.3 | 39.1 | 242.4, 213.5, 197.1 |
+| ss, -40 C, bcs passives | -38.6 | -12.2 | 46.3 | 267.3, 156.6, 164.1 |
+| ff, 85 C, wcs passives | -19.1 | -33.2 | 30.7 | 232.8, 217.0, 203.5 |
+| ss, 1.08 V, 85 C | -24.0 | +1.2 | 50.8 | 269.5, 174.8, 159.8 |
+| ff, 1.32 V, -40 C | -22.9 | -41.4 | 26.8 | 231.2, 211.6, 203.3 |
 
-The receive bench also printed, at mid-scale (code 32):
+The tt row's edge and high times come from the scratch testbench that sized the driver (the same loads),
+the others from `signoff sim` of signoff/fritunedpole.toml or records/crossings.toml. The passives do not
+touch the driver, so those crossings repeat the process corner's figures. Two driver pairs with their loads
+take 1.64 mW at 2.48 GHz at tt in the scratch testbench. The lo_driver testbench takes about 21 s of CPU.
+
+## Receive with the new driver
+
+`signoff sim signoff/fritunedpole.toml receive` on 2026-12-22, with the first-cut servo of the day before
+and the first drawn bank (32 units of 5.65 pF), one tone phase aligned to the drivers' delay. The tt run
+was made before the core was drawn (schematic), slow and fast after (extracted).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| mixer pole (MHz) | 0.8707 | 0.6111 | 0.9949 |
-| combined corner (MHz) | 0.9502 | 0.7596 | 1.0608 |
-| rejection at mid-scale (dB) | 42.694 | 47.058 | 39.477 |
-| mixer gain (dB) | 1.864 | -8.017 | 2.056 |
-| biquad gain at 500 kHz (dB) | 14.617 | 14.858 | 14.373 |
+| conversion gain at 500 kHz (dB) | 15.154 | 15.186 | 15.369 |
+| mixer pole at code 32 (MHz) | 0.877 | 0.6493 | 0.9924 |
+| combined corner (MHz) | 0.9532 | 0.7857 | 1.0597 |
+| rejection at 5 MHz, code 32 (dB) | 42.648 | 46.743 | 39.494 |
+| mixer gain (dB) | 1.759 | 2.351 | 1.978 |
 
-At slow the LO driver does not give the switches a full swing, so the slow mixer figures describe a
-broken mixer. The rejection at slow passes only because the biquad sets the slope there.
+The slow corner now mixes. The gain there was 4.6 dB with the old driver.
 
-After that run the reff testbench took the servo's bias from the bias block instead of an ideal current
-source. `signoff sim` of reff at all three corners then gave reff_match +0.84% at tt, -14.3% at slow and
-+1.80% at fast, servo_settle 97, 199 and 79 ns, and reff_match_mismatch -9.0% to +13.3% over the 8 seeds
-at tt (schematic). The other rows do not use that testbench.
+## Bank reach
+
+The untrimmed pole was fitted at code 32 on the calibration path (drivers, servo, mixer, banks and the
+biquad's input cell) with `signoff sim records/crossings.toml pole` at the two process and temperature
+ends that the sign-off corners do not cover (extracted, 2026-12-22, on a bank of 30 fixed units and the
+first-cut servo). The sign-off corners give the other two ends from the receive runs above. The code that
+each end needs follows from the capacitance that puts its pole at 1 MHz, taken against the bank as it now
+stands (32 fixed units of 5.47 pF, C(0) of 31.4 bit units extracted at every corner). This is computed from
+the fits, not simulated again on the final bank.
+
+| End | pole at code 32 (MHz) | capacitance needed (bit units) | target code | codes to spare |
+|---|---|---|---|---|
+| ss, -40 C (slow corner) | 0.6493 | 41.8 | 10.4 | 10.4 |
+| ss, 85 C | 0.5238 | 32.7 | 1.3 | 1.3 |
+| ff, -40 C | 1.4925 | 93.3 | 61.9 | 1.1 |
+| ff, 85 C (fast corner) | 0.9924 | 64.0 | 32.5 | 30.5 |
+| tt | 0.877 | 55.7 | 24.3 | 24.3 |
+
+The first drawn bank (32 units of 5.65 pF, C(0) of 32.4 units extracted) left the ss, 85 C end 0.3 codes
+below code 0, and a bank of 30 units left the ff, -40 C end only 0.2 codes below code 63. The untrimmed
+pole spans 0.52 to 1.49 MHz, 2.85:1, and the drawn bank spans 2.98 to 3.00:1 (cap_bank's own row).
+
+## Duty servo
+
+The chopped amplifier was replaced by an offset stored while lo_en is low, and the held-on copy is built of
+series pairs like the replica. Figures from the servo and reff testbenches (schematic, decks as `signoff sim`
+writes them, run with ngspice, 2026-12-22; tt also through `signoff sim`):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Reff of mixer against replica at 12 mV (%) | -0.58 | -1.70 | -1.22 |
+| the same with 50 mV at the mixer nodes (%) | -0.07 | -5.36 | -1.17 |
+| settling after lo_en (ns) | 74.7 | 168.9 | 127.7 |
+| phase margin from the closed loop's step (deg) | 55.2 | fit refused | fit refused |
+| drivers and servo at 2.48 GHz (mW) | 1.789 | 1.329 | 2.295 |
+| settled duty voltage (V) | 0.438 | 0.131 | 0.775 |
+
+At slow and fast the servo settles near the ends of the driver's duty range, where the branch's gain in ps
+per mV falls about tenfold, so the loop is slow and its step cannot be fitted. Over eight mismatch seeds at
+tt the 12 mV figure spreads -8.9% to +5.0% (it was -9.0% to +13.3% with the chopped servo).
+
+### Residue by source
+
+Threshold of one device group shifted by its sigma (delvto), reff testbench at tt, one run each. The
+12 mV figure scatters about 0.3% from run to run, so smaller changes say nothing.
+
+| Group | Shift | chopped servo (nominal +0.86%) | stored offset (nominal -0.58%) |
+|---|---|---|---|
+| dummy switches, p side | +4.09 mV | +0.42% | -0.72% |
+| held-on copy switches, p side | +5.78 mV (old), +2.89 mV (new) | +1.11% | -0.09% |
+| one source-swap switch | +10.8 mV | +1.23% | -0.29% |
+| one side of input pair 1 | +0.35 mV | +0.87% | -0.83% |
+| mirror device | +0.98 mV | +0.87% | not run |
+| one input chopper switch | +10.8 mV | +0.85% | (removed) |
+| mixer switch, p side | +2.04 mV | not run | -0.49% |
+
+Seed 1 with mismatch on one block at a time (stored-offset servo, tt): every device -6.80%, the two LO
+drivers alone -3.60%, the servo's sense network alone -0.38%. The chopped servo had already cancelled its
+amplifier's own offset, and its old spread came from a servo that had not settled in the window. What is
+left is the two drivers' mismatch, which gives the switching dummy an offset current that a one-polarity
+comparison reads as resistance. The table was not run at slow, nor for the sources, mirror and replica.
+
+## Tuning detector
+
+`signoff sim signoff/fritunedpole.toml detector` (schematic, 2026-12-22, before the core was drawn):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| wrong decisions at -2 and +2 | 0 | 0 | 0 |
+| decisions at -2, -1, +1, +2 | 1 1 0 0 | 1 1 0 0 | 1 1 1 0 |
+| target code at the tone's level | 24.961 | 11.493 | 33.451 |
+| balance (codes from target) | -0.133 | -1.062 | +0.659 |
+| LSB at the loop filter (mV) | 27.1 | 62.6 | 15.9 |
+| attenuator error in circuit (%) | -0.019 | +0.034 | +0.072 |
+| CPU (core-minutes) | 4.8 | 5.1 | 3.2 |
+
+The comparator's offset, from a ramp with repeated strobes over 16 seeds a corner (scratch runs), is
+3.1, 3.0 and 3.3 mV at 3 sigma at tt, slow and fast, so one LSB is 8.7, 20.8 and 4.8 times that. Near code
+63 (ff, -40 C) the LSB would be about 11 mV, 3.3 times. The comparator row in CI gave 2.05 mV at 3 sigma
+over 16 seeds at tt.
+
+## Drawn core
+
+`signoff run signoff/CELL.toml` on 2026-12-22 (extracted, capacitance only, DRC in the kit's KLayout deck,
+LVS in Magic and Netgen):
+
+| Cell | DRC | LVS | Row (tt / slow / fast) | Area (um2) |
+|---|---|---|---|---|
+| mixer_core | clean | match | on-resistance 47.0 / 103.8 / 34.8 ohm | 611 |
+| replica | clean | match | resistance 497.5 / 587.0 / 478.7 ohm | 5,096 |
+| attenuator | clean | match | ratio 0.70234 / 0.70273 / 0.70309 | 63,410 |
+| cap_bank | MIM.gR only | match | C(63)/C(0) 2.990 / 2.996 / 2.982 | 548,359 |
+
+MIM.gR is the kit's recommended limit of 174,800 um2 of MIM on a chip, which one bank exceeds by itself.
+The planted missing bank unit is caught by LVS. Each cell's run takes 10 to 30 s.
+
+## Crossings
+
+Outside CI, with records/crossings.toml (the drawn cells extracted):
+
+| Crossing | cmfb margin (deg) | noise at 500 kHz (nV/rtHz) |
+|---|---|---|
+| ff, 1.08 V, 85 C | 89.9 | 23.1 |
+| ss, -40 C, bcs passives | 90.0 | 18.4 |
+| ff, 85 C, wcs passives | 90.3 | 25.0 |
+| ss, 1.08 V, 85 C | 90.6 | 27.5 |
+| ff, 1.32 V, -40 C | 89.7 | 17.0 |
+
+The noise limit is stated at the typical corner, where the estimate is 21.4 nV/rtHz. The reff, servo,
+start-up and detector testbenches have not been run at the crossings with the present servo.
 
 ## CPU time of each testbench at tt
 
-Each ngspice run uses one thread. These were measured with `signoff sim` on a shared machine.
+One thread a run, measured with `signoff sim` or by the engineers' own runs of the same decks on
+2026-12-22 while other simulations shared the machine.
 
 | Testbench | CPU at tt | Notes |
 |---|---|---|
-| receive | 27.7 min | two whole-circuit transients of 370 ns side by side, 13.9 min of wall time, plus the biquad .ac |
-| rejection | not measured alone | four calibration-path transients, two at a time |
-| power | about 11 min | one whole-circuit transient of 212 ns, measured before the final servo |
-| startup | 17 s | 20 us with the LO stopped |
-| cmfb | 1.8 s | two loop-gain .ac runs |
-| noise | 4.2 s | .noise on the replica path and biquad |
-| servo | 5.0 min | closed-loop transient, two open-loop runs and the loop .ac |
-| reff | 2.6 min | 211 ns with the servo in the loop |
-| detector_stand_in | 2.3 to 3.1 min | four decisions of 5.4 us with a replica in place of the mixer |
-| detector (full LO) | not run | about 4.6 s of CPU a ns, so several hours a decision |
+| receive | about 19 to 29 min | a 10 ns alignment run and one whole-circuit record of 370 ns; 28.7 min with the controller joined, under heavy load |
+| rejection | 25.0 min | two alignment runs and two calibration-path records, with the controller joined |
+| power | 16.7 min | one whole-circuit transient of 212 ns |
+| startup | 18 s | 20 us with the LO stopped and the clock held |
+| lo_driver | 21 s | three driver pairs, 5.5 ns |
+| reff | 5.1 min | 225 ns with the servo in the loop |
+| servo | 5.1 min | the closed loop with a step, 230 ns |
+| detector | 3.2 to 5.1 min | target transients and four decisions, two at a time |
+| comparator | 4.5 min | 16 mismatch samples |
+| cmfb | 2 s | two loop-gain .ac runs |
+| noise | 4 s | .noise on the replica path and biquad |
+| drawn cells | 10 to 30 s each | DRC, LVS, extraction and one short testbench |
 
-## Earlier sign-off run
+## Full-LO detector record
 
-A first `.ci/run` of the same day, on the circuits before the second servo and detector cuts, took
-37 min 53 s while other simulations shared the machine. The rejection runs timed out at 30 minutes and
-the whole circuit found no operating point at slow. Both led to changes: the rejection fits its pole on
-the calibration path, the run time-outs are doubled, and every node carries a 1 TOhm shunt.
+`make detector-full-lo` runs the decision pair at target -2 and +2 with the LO, the servo and the mixer
+running (records/full_lo.toml, outside CI). It was started at 03:47 on 2026-12-22 with the first-cut servo
+and the schematic core, at codes 21 and 25 around a target of 23 from the calibration path's pole.
+FULL_LO_PLACEHOLDER
+
+## Sign-off run of 2026-12-21
+
+The first circuit's sign-off run (commit 99256cc, 27 min 55 s on 8 cores, 205 CPU-minutes) met receive
+at tt with 15.2 dB, CMFB, start-up, power (1.40 mW) and noise, and missed the slow corner, where the old LO
+driver did not open the switches (4.6 dB of gain).
