@@ -186,7 +186,12 @@ One thread a run, measured with `signoff sim` or by the engineers' own runs of t
 `make detector-full-lo` runs the decision pair at target -2 and +2 with the LO, the servo and the mixer
 running (records/full_lo.toml, outside CI). It was started at 03:47 on 2026-12-22 with the first-cut servo
 and the schematic core, at codes 21 and 25 around a target of 23 from the calibration path's pole.
-FULL_LO_PLACEHOLDER
+The calibration-path fit took about 10 minutes. The two decisions then ran side by side for 68 minutes
+and were stopped at 05:07, after 66 CPU-minutes each, to free the cores for the sign-off run. At the first
+circuit's rate of 4.6 s of CPU for each ns that is about 0.86 us of each 5.4 us trial, so neither reached
+its decision and there is no result. A whole decision pair needs about seven CPU-hours a decision, which
+this session's five hours could not hold beside the other work, and the servo has changed since the run
+started.
 
 ## Sign-off run of 2026-12-21
 
