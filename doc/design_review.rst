@@ -87,8 +87,9 @@ none) and the test or run that covers it.
        replica at tt and -73% to +10% at slow, against 1%, because 1% of Reff is a few tenths of a mV at
        the sense nodes and the chopping did not cancel the amplifier's offset.
      - high
-     - The residue was broken down by device group (doc/runs.md) and the servo was given an offset
-       cancellation that its sense nodes can follow.
+     - The residue was broken down by device group (doc/runs.md). The chopping was replaced by an offset
+       stored while lo_en is low, and the held-on copy is built like the replica. The spread left (-8.9% to
+       +5.0% at tt) comes from the two LO drivers' mismatch and is still open.
      - reff_match_mismatch row (the project's own); calibrated_pole_mismatch row
    * - Switch threshold mismatch does not average over repeated units. The main switch carries about
        2.0 mV of sigma and the half-width replica switch 2.9 mV, so the pole moves 2 to 4% at 3 sigma at
@@ -121,8 +122,10 @@ none) and the test or run that covers it.
    * - The servo's phase margin came from an averaged model of the dummy, and read -95.5 degrees at slow
        without saying whether the loop or the model failed.
      - medium
-     - The phase margin is measured on transistors with the switching dummy in the loop. The averaged
-       model stays only as a cross-check under another name.
+     - The phase margin is fitted from the closed loop's step response on transistors with the switching
+       dummy in the loop (55.2 degrees at tt). The averaged model was dropped to save CPU. At slow and fast
+       the servo settles at the ends of the driver's duty range and the fit refuses the record, which is
+       still open.
      - servo_phase_margin row
    * - The CPU plan did not close at the measured rates. At 2.2, 4.6 and 0.7 s of CPU a ns the old table
        needed at least 275 core-minutes, over two hours on 2 cores.
