@@ -12,7 +12,8 @@ the source, so it shows the mixer's effective resistance without a pole. A 1 MHz
 the mixer outputs and, 3 dB down, into the replica. The two amplitudes are equal when the pole is at
 1 MHz. Squarers, an integrate-and-dump filter and a dynamic comparator give the sign to a 6-bit
 successive-approximation search. A duty servo in the LO drivers keeps the switching mixer's conduction
-window equal to the held-on replica's.
+window equal to the held-on replica's. It compares a quarter-scale switching dummy with a held-on copy
+and stores its amplifier's offset while lo_en is low.
 
 Two choices set this design apart from a passive mixer driven by a small sine:
 
@@ -34,7 +35,37 @@ Two choices set this design apart from a passive mixer driven by a small sine:
                                         +--> code[5:0], cal_done, detector controls
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from the sign-off run of 2026-12-22 on a fresh clone (doc/runs.md). The four drawn
+cells (mixer_core, replica, attenuator and cap_bank) are simulated from their extracted layouts, and every
+other block from its schematic with junction areas and estimated wire loads. Rows marked open stand on the
+pending list with their reasons.
+
+| Figure | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.09 dB | 15.12 dB | 15.19 dB | met |
+| Rejection at 5 MHz, at the code from the fitted pole | at least 32 dB | 41.8 dB (code 25) | 44.2 dB (code 12) | 39.4 dB (code 34) | met |
+| Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | met |
+| CMFB phase margin, worst loop | at least 50 deg | 90.1 deg | 90.4 deg | 89.8 deg | met |
+| Duty servo phase margin, from the closed loop's step | at least 50 deg | 56.9 deg | no fit | no fit | open at slow and fast |
+| Start-up to every common mode within 10 mV | at most 10 us | 1.68 us | 2.01 us | 1.53 us | met |
+| Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | met |
+| Input noise at 500 kHz, estimate from .noise (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | | | met |
+| Mixer Reff against the replica, 12 mV (project row) | within 0.5% | +0.03% | -1.26% | -0.99% | open at slow and fast |
+| The same at the tone's 50 mV (project row) | within 1% | -0.01% | -5.47% | -1.09% | open at slow and fast |
+| The same over 8 mismatch seeds at tt (project row) | within 1% | -8.6% to +4.7% | | | open |
+| Servo settling after lo_en (project row) | at most 150 ns | 73 ns | 147 ns | 126 ns | met |
+| Detector balance at the tone's level (project row) | within 1 code | -0.02 | -1.02 | +0.80 | open at slow |
+
+At code 32 the untrimmed mixer pole is 0.896 MHz at tt, 0.682 MHz at slow and 1.045 MHz at fast, and the
+combined corner 0.961, 0.805 and 1.082 MHz. Over the four process and temperature ends the pole spans
+0.52 to 1.49 MHz, and the bank reaches both ends with about a code to spare (doc/runs.md).
+
+The four drawn cells pass DRC and LVS, except that the bank exceeds the kit's recommended MIM area on a
+chip (MIM.gR), which the specification's 2 x 540 pF cannot meet. The calibration model, the controller's
+own testbenches and flow, the transient at LO plus 500 kHz and the datasheet are not built yet, so the rows
+on the calibrated pole, calibration time, IIP3, model agreement, logic and slack are open.
 
 ## Tools
 

@@ -7,7 +7,55 @@ which is what every run of signoff/fritunedpole.toml does since the core was dra
 
 ## Sign-off run of 2026-12-22
 
-SIGNOFF_RUN_PLACEHOLDER
+`.ci/run` on a fresh clone with an empty HOME, on an 8-core machine, at commit 2ec8399, took 38 min 45 s of
+wall time and 258 CPU-minutes (user time of the run and its children). Two ngspice runs of the full-LO
+record shared the machine for its first 12 minutes. It built the tables, the controller's lint and
+d_cosim library and the layout, passed 85 tests, and ran `signoff run` on the five configurations:
+attenuator, mixer_core and replica ended SIGNOFF PASS, cap_bank SIGNOFF OPEN (MIM.gR), and the whole circuit
+SIGNOFF FAIL, because its two LO driver rows lacked the reason that their testbench has no vdd, and the
+servo's settling row, met at 147 ns, was still on the pending list. Both were mended at commit dcdaaba, and
+`.ci/run` was run again on a fresh clone of it (below). The figures (extracted core, schematic elsewhere):
+
+| Row | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| receive_typical, conversion_gain (dB) | 15.094 | 15.115 | 15.186 | at least 10 |
+| rejection (dB) | 41.784 (code 25) | 44.171 (code 12) | 39.382 (code 34) | at least 32 |
+| detector_sign (wrong decisions) | 0 | 0 | 0 | 0 |
+| cmfb_phase_margin (deg) | 90.149 | 90.426 | 89.848 | at least 50 |
+| servo_phase_margin (deg) | 56.895 | no value | no value | at least 50 |
+| startup (us) | 1.683 | 2.009 | 1.528 | at most 10 |
+| power (mW) | 1.953 | | | at most 2.5 |
+| input_noise, stretch (nV/rtHz) | 21.30 | | | at most 25 |
+| reff_match (%) | +0.030 | -1.265 | -0.990 | -0.5 to 0.5 |
+| reff_tone_match (%) | -0.012 | -5.470 | -1.091 | -1 to 1 |
+| reff_match_mismatch, 8 seeds at tt (%) | -8.556 to +4.693 | | | -1 to 1 |
+| servo_settle (ns) | 72.9 | 147.1 | 125.8 | at most 150 |
+| detector_balance (codes) | -0.022 | -1.024 | +0.802 | -1 to 1 |
+| attenuator_ratio (%) | -0.122 | -0.059 | -0.028 | -0.3 to 0.3 |
+| comparator_offset, 16 seeds at tt (mV, 3 sigma) | 2.053 | | | at most 3.9 |
+
+The receive bench also printed, at code 32:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| mixer pole (MHz) | 0.8962 | 0.6818 | 1.0449 |
+| combined corner (MHz) | 0.9611 | 0.8054 | 1.0818 |
+| rejection at code 32 (dB) | 42.512 | 46.479 | 39.151 |
+| mixer gain (dB) | 1.654 | 2.126 | 1.708 |
+| biquad gain at 500 kHz (dB) | 14.617 | 14.858 | 14.373 |
+
+The servo testbench gave 1.809 mW for the drivers and the servo together at 2.48 GHz at tt (1.685 and
+0.123 mW), just above the plan's 1.8 mW. The detector's target codes at the tone's level were 25.28, 11.79
+and 33.74, and the rejection's codes from the fitted pole 25, 12 and 34.
+
+### CPU against the plan
+
+The run took 258 CPU-minutes against the plan's 185. On a machine of 2 cores that is about 130 minutes,
+over CI's 120, so the next landing must cut it. By our own runs at tt the largest parts are the receive
+(about 25 minutes a corner under load), the rejection (about 25 minutes a corner, two calibration-path fits),
+the reff testbench with its 8 seeds at tt (11 runs of about 5 minutes) and the power testbench (17 minutes).
+
+SECOND_RUN_PLACEHOLDER
 
 ## LO driver
 
@@ -55,20 +103,20 @@ The slow corner now mixes. The gain there was 4.6 dB with the old driver.
 The untrimmed pole was fitted at code 32 on the calibration path (drivers, servo, mixer, banks and the
 biquad's input cell) with `signoff sim records/crossings.toml pole` at the two process and temperature
 ends that the sign-off corners do not cover (extracted, 2026-12-22, on a bank of 30 fixed units and the
-first-cut servo). The sign-off corners give the other two ends from the receive runs above. The code that
-each end needs follows from the capacitance that puts its pole at 1 MHz, taken against the bank as it now
-stands (32 fixed units of 5.47 pF, C(0) of 31.4 bit units extracted at every corner). This is computed from
-the fits, not simulated again on the final bank.
+first-cut servo). The code that each end needs follows from the capacitance that puts its pole at 1 MHz,
+taken against the bank as it now stands (32 fixed units of 5.47 pF, C(0) of 31.4 bit units extracted at
+every corner). For the two ends outside the sign-off corners this is computed from the fits, not simulated
+again on the final bank.
 
 | End | pole at code 32 (MHz) | capacitance needed (bit units) | target code | codes to spare |
 |---|---|---|---|---|
-| ss, -40 C (slow corner) | 0.6493 | 41.8 | 10.4 | 10.4 |
+| ss, -40 C (slow corner) | 0.6818 | 43.2 | 11.8 | 11.8 |
 | ss, 85 C | 0.5238 | 32.7 | 1.3 | 1.3 |
 | ff, -40 C | 1.4925 | 93.3 | 61.9 | 1.1 |
-| ff, 85 C (fast corner) | 0.9924 | 64.0 | 32.5 | 30.5 |
-| tt | 0.877 | 55.7 | 24.3 | 24.3 |
+| ff, 85 C (fast corner) | 1.0449 | 66.2 | 34.8 | 28.2 |
+| tt | 0.8962 | 56.8 | 25.4 | 25.4 |
 
-The first drawn bank (32 units of 5.65 pF, C(0) of 32.4 units extracted) left the ss, 85 C end 0.3 codes
+The slow, fast and tt ends come from the sign-off run below, on the final bank. The first drawn bank (32 units of 5.65 pF, C(0) of 32.4 units extracted) left the ss, 85 C end 0.3 codes
 below code 0, and a bank of 30 units left the ff, -40 C end only 0.2 codes below code 63. The untrimmed
 pole spans 0.52 to 1.49 MHz, 2.85:1, and the drawn bank spans 2.98 to 3.00:1 (cap_bank's own row).
 
