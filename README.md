@@ -37,7 +37,7 @@ Two choices set this design apart from a passive mixer driven by a small sine:
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-22 on a fresh clone (doc/runs.md). The four drawn
+The figures below come from the sign-off runs of 2026-12-22 on fresh clones, which ended SIGNOFF OPEN (doc/runs.md). The four drawn
 cells (mixer_core, replica, attenuator and cap_bank) are simulated from their extracted layouts, and every
 other block from its schematic with junction areas and estimated wire loads. Rows marked open stand on the
 pending list with their reasons.

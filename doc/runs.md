@@ -55,7 +55,13 @@ over CI's 120, so the next landing must cut it. By our own runs at tt the larges
 (about 25 minutes a corner under load), the rejection (about 25 minutes a corner, two calibration-path fits),
 the reff testbench with its 8 seeds at tt (11 runs of about 5 minutes) and the power testbench (17 minutes).
 
-SECOND_RUN_PLACEHOLDER
+### Second run, at commit dcdaaba
+
+`.ci/run` on a fresh clone of dcdaaba with an empty HOME took 38 min 15 s of wall time and 268 CPU-minutes
+on the same 8-core machine, alone this time. It passed the same 85 tests, and every configuration ended as
+before except the whole circuit, which ended SIGNOFF OPEN with exit 0. Its figures equal the first run's,
+and the LO driver rows were met with the mixer extracted: the worst low level was -37.9 mV (slow) and the
+worst drop of the high level -7.9 mV (slow), against 50 mV.
 
 ## LO driver
 
