@@ -226,3 +226,16 @@ Scratch copies of the servo and reff testbenches and `signoff sim` runs on 2026-
   became 77 s). The clock is held low there, because the reference stops with the LO, and the reset is held
   through the supply ramp.
 - **`>` in a control block is read as a redirect.** The testbenches use `gt`.
+
+## Bank reach and sign-off
+
+- **The first drawn bank did not reach the slow, hot end.** With 32 fixed units of 5.65 pF and about 5 pF of
+  drawn bottom plates and wiring, the pole fitted at ss and 85 C needed a code 0.3 below code 0. Cutting the
+  fixed section to 30 units then left the ff, -40 C end 0.2 codes short of code 63, and 31 units broke the
+  bank array's symmetric placement. The bank keeps 32 fixed units, each shrunk to 5.47 pF, which leaves
+  1.3 and 1.1 codes to spare at the two ends.
+- **The attenuator's layout no longer matched** after its divider changed to 69 units, so LVS failed until
+  the divider was redrawn in the schematic's mirrored order.
+- **The first fresh-clone sign-off run ended SIGNOFF FAIL.** The LO driver's rows had no reason for a
+  testbench that never uses {vdd}, which signoff treats as an error, and the servo's settling row, met at
+  147 ns, was still on the pending list. The rows now state that the drivers run from vdd_lo alone.
