@@ -53,7 +53,7 @@ pending list with their reasons.
 | Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | met |
 | Input noise at 500 kHz, estimate from .noise (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | | | met |
 | Mixer Reff against the replica, 12 mV (project row) | within 0.5% | +0.03% | -1.26% | -0.99% | open at slow and fast |
-| The same at the tone's 50 mV (project row) | within 1% | -0.01% | -5.47% | -1.09% | open at slow and fast |
+| The same at 50 mV DC, the tone's peak (project row) | within 1% | -0.01% | -5.47% | -1.09% | open at slow and fast |
 | The same over 8 mismatch seeds at tt (project row) | within 1% | -8.6% to +4.7% | | | open |
 | Servo settling after lo_en (project row) | at most 150 ns | 73 ns | 147 ns | 126 ns | met |
 | Detector balance at the tone's level (project row) | within 1 code | -0.02 | -1.02 | +0.80 | open at slow |

@@ -27,7 +27,7 @@ servo's settling row, met at 147 ns, was still on the pending list. Both were me
 | power (mW) | 1.953 | | | at most 2.5 |
 | input_noise, stretch (nV/rtHz) | 21.30 | | | at most 25 |
 | reff_match (%) | +0.030 | -1.265 | -0.990 | -0.5 to 0.5 |
-| reff_tone_match (%) | -0.012 | -5.470 | -1.091 | -1 to 1 |
+| reff_tone_match, 50 mV DC (%) | -0.012 | -5.470 | -1.091 | -1 to 1 |
 | reff_match_mismatch, 8 seeds at tt (%) | -8.556 to +4.693 | | | -1 to 1 |
 | servo_settle (ns) | 72.9 | 147.1 | 125.8 | at most 150 |
 | detector_balance (codes) | -0.022 | -1.024 | +0.802 | -1 to 1 |
@@ -92,7 +92,8 @@ take 1.64 mW at 2.48 GHz at tt in the scratch testbench. The lo_driver testbench
 
 `signoff sim signoff/fritunedpole.toml receive` on 2026-12-22, with the first-cut servo of the day before
 and the first drawn bank (32 units of 5.65 pF), one tone phase aligned to the drivers' delay. The tt run
-was made before the core was drawn (schematic), slow and fast after (extracted).
+was made before the core was drawn (schematic), slow and fast after (extracted). These runs held the
+code pins from static sources, before the controller was joined.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -135,7 +136,7 @@ writes them, run with ngspice, 2026-12-22; tt also through `signoff sim`):
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Reff of mixer against replica at 12 mV (%) | -0.58 | -1.70 | -1.22 |
-| the same with 50 mV at the mixer nodes (%) | -0.07 | -5.36 | -1.17 |
+| the same at 50 mV DC at the mixer nodes, the tone's peak (%) | -0.07 | -5.36 | -1.17 |
 | settling after lo_en (ns) | 74.7 | 168.9 | 127.7 |
 | phase margin from the closed loop's step (deg) | 55.2 | fit refused | fit refused |
 | drivers and servo at 2.48 GHz (mW) | 1.789 | 1.329 | 2.295 |
@@ -202,7 +203,9 @@ The planted missing bank unit is caught by LVS. Each cell's run takes 10 to 30 s
 
 ## Crossings
 
-Outside CI, with records/crossings.toml (the drawn cells extracted):
+Outside CI, with records/crossings.toml, run before that configuration took the drawn cells' layouts, so
+these are schematic figures (the replica in the noise estimate too). The LO driver rows above are schematic
+for the same reason, while the two pole fits in the bank reach table were made after it, extracted:
 
 | Crossing | cmfb margin (deg) | noise at 500 kHz (nV/rtHz) |
 |---|---|---|
