@@ -22,11 +22,16 @@ LO_EDGE = 30e-12
 LO_ENABLE_AT = 2e-9
 TONE_START_PERIODS = 384          # 160 ns, after the duty servo has settled
 RECORD_PERIODS = 500
+CODE_PICK_PERIODS = 150           # a pole within 1%, enough to pick the code
+REJECTION_PERIODS = 350           # a pole within 0.1% of the 500-period fit
+BANK_FREQUENCY = 1e6
+REFERENCE_SIDES = (300e-6, 500e-6)
 STEPS_PER_PERIOD = 40
 RF_AMPLITUDE = 0.01               # peak, open-circuit at the 200 ohm source
 VCM = 0.30
 TONE_COMMON_MODE = 0.7
 MID_SCALE = 32
+BANK_TOP = 63
 ALIGN_PERIODS = 24                # quiet run for the drivers' delay, 10 ns
 
 # CONTROLLER TIMING
@@ -164,19 +169,81 @@ def calibration_path():
     ])
 
 
-def transient_deck(environment, code, phase_degrees, library, whole=True):
+def fixed_path(side):
+    """The calibration path with each bank replaced by one MIM square of the bank's capacitance at the
+    code, which saves the banks' MOS and halves the CPU of the record."""
+    lines = calibration_path().splitlines()
+    lines[0:2] = [".subckt mixer_path rf lo_p lo_n lo_en if_p if_n ibias vcm vdd vdd_lo vss"]
+    lines = [line.replace("xbias ibias det_en", "xbias ibias vss") for line in lines]
+    square = f"cap_cmim w={side * 1e6:.3f}u l={side * 1e6:.3f}u"
+    lines = [f"xbank_p if_p vss {square}" if line.startswith("xbank_p") else
+             f"xbank_n if_n vss {square}" if line.startswith("xbank_n") else line for line in lines]
+    return "\n".join(lines)
+
+
+def bank_deck(environment, codes):
+    """The extracted bank at each code and two reference MIM squares, driven at 1 MHz, for their
+    capacitance at this corner."""
+    _, _, common = common_lines(environment)
+    lines = ["bank capacitance at each code", common, "", "* BANKS"]
+    for code in codes:
+        bits = " ".join("vdd_lo" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1))
+        lines += [f"vbank{code} top{code} 0 dc {VCM} ac 1", f"xbank{code} top{code} {bits} vdd_lo 0 cap_bank"]
+    lines += ["", "* REFERENCE SQUARES"]
+    for index, side in enumerate(REFERENCE_SIDES):
+        lines += [f"vreference{index} reference{index} 0 dc {VCM} ac 1",
+                  f"xreference{index} reference{index} 0 cap_cmim w={side * 1e6:.3f}u l={side * 1e6:.3f}u"]
+    names = [f"vbank{code}" for code in codes] + [f"vreference{index}" for index in range(len(REFERENCE_SIDES))]
+    omega = 2 * math.pi * BANK_FREQUENCY
+    lines += ["", ".control", f"ac lin 1 {BANK_FREQUENCY:.6g} {BANK_FREQUENCY:.6g}"]
+    lines += [f"let c_{name} = -imag(i({name}))/{omega:.10g}" for name in names]
+    lines += [f"print c_{name}" for name in names]
+    lines += ["echo ac done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bank_capacitances(folder, environment, codes):
+    """Capacitance in farads of the extracted bank at each code, and the side of the MIM square that
+    gives it at this corner."""
+    run = Path(folder) / "bank"
+    codes = sorted(set(codes))
+    run_deck(run, "bank", bank_deck(environment, codes), "ac done")
+    log = (run / "bank.log").read_text()
+    names = [f"c_vbank{code}" for code in codes] + [f"c_vreference{i}" for i in range(len(REFERENCE_SIDES))]
+    values = read_measures(log, names)
+    missing = [name for name in names if name not in values]
+    if missing or any(not value > 0 for value in values.values()):
+        raise BenchError(f"no capacitance for {', '.join(missing) or 'a bank or square'} in {run}")
+    reference = [values[f"c_vreference{i}"] for i in range(len(REFERENCE_SIDES))]
+    return {code: (values[f"c_vbank{code}"], square_side(values[f"c_vbank{code}"], REFERENCE_SIDES, reference))
+            for code in codes}
+
+
+def square_side(capacitance, sides, references):
+    """Side of the MIM square with this capacitance, from two squares of known side, as area and edge terms."""
+    (first, second), (c_first, c_second) = sides, references
+    matrix = np.array([[first ** 2, 4 * first], [second ** 2, 4 * second]])
+    area, edge = np.linalg.solve(matrix, np.array([c_first, c_second]))
+    if not area > 0:
+        raise measure.MeasurementError("the reference squares give no positive area capacitance")
+    return (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area)
+
+
+def transient_deck(environment, code, phase_degrees, library, path="whole", side=None,
+                   periods=RECORD_PERIODS):
     """The record with the tone at phase_degrees, or with phase_degrees None the short quiet run that
-    saves the switch gate for the tone's alignment."""
+    saves the switch gate for the tone's alignment. The path is the whole circuit, the calibration path
+    with its banks, or the fixed path with a MIM square of the given side in place of each bank."""
     vdd, vdd_lo, common = common_lines(environment)
     tone_start = LO_ENABLE_AT + TONE_START_PERIODS * LO_PERIOD
-    stop = tone_start + RECORD_PERIODS * LO_PERIOD
+    stop = tone_start + periods * LO_PERIOD
     amplitude = RF_AMPLITUDE
     if phase_degrees is None:
         stop = LO_ENABLE_AT + ALIGN_PERIODS * LO_PERIOD
         amplitude, phase_degrees = 0.0, 0.0
     step = LO_PERIOD / STEPS_PER_PERIOD
     high = LO_PERIOD / 2 - LO_EDGE
-    if whole:
+    if path == "whole":
         pins = CODE_PINS + CONTROL_PINS
         circuit = [
             f".include {ROOT / 'circuits' / 'fritunedpole.spice'}",
@@ -192,6 +259,15 @@ def transient_deck(environment, code, phase_degrees, library, whole=True):
             "+ code5 code4 code3 code2 code1 code0 det_en int_rst chop strobe cmp_out vdd vdd_lo 0 fritunedpole",
         ]
         probes = "v(xdut.if_p) v(xdut.if_n) v(bb_p) v(bb_n)"
+        gate = "v(xdut.gate_p)"
+    elif path == "fixed":
+        pins = []
+        circuit = [
+            fixed_path(side),
+            "",
+            "xdut rf lo_p lo_n lo_en if_p if_n ibias vcm vdd vdd_lo 0 mixer_path",
+        ]
+        probes = "v(if_p) v(if_n) v(if_p) v(if_n)"
         gate = "v(xdut.gate_p)"
     else:
         pins = CODE_PINS + ["det_en"]
@@ -229,7 +305,7 @@ def transient_deck(environment, code, phase_degrees, library, whole=True):
         "set xtrtol=7",
         f"save {probes} " + " ".join(f"v({name})" for name in pins),
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-        *pin_measures(pins, code, vdd_lo, stop),
+        *(pin_measures(pins, code, vdd_lo, stop) if pins else []),
         "set wr_singlescale",
         f"wrdata step.txt {probes}",
         "echo transient done",
@@ -314,10 +390,12 @@ def record_stop():
     return LO_ENABLE_AT + (TONE_START_PERIODS + RECORD_PERIODS) * LO_PERIOD
 
 
-def controller_check(run, name, code, vdd_lo, whole):
+def controller_check(run, name, code, vdd_lo, path):
     """The code and detector controls that the controller held on the pins, and when the code arrived."""
+    if path == "fixed":
+        return None
     log = (run / f"{name}.log").read_text()
-    controls = CONTROL_PINS if whole else ["det_en"]
+    controls = CONTROL_PINS if path == "whole" else ["det_en"]
     names = [f"{pin}_{end}" for pin in CODE_PINS + controls for end in ("low", "high")]
     names += [f"code{bit}_ready" for bit in range(6) if (code >> bit) & 1]
     values = read_measures(log, names)
@@ -330,12 +408,12 @@ def controller_check(run, name, code, vdd_lo, whole):
     return max(ready, default=0.0)
 
 
-def aligned_phase(code, folder, environment, library, whole=True):
+def aligned_phase(code, folder, environment, library, path="whole", side=None):
     """Tone phase that puts the RF peak in the middle of the switch's window, from a short quiet run."""
-    run = Path(folder) / f"{'whole' if whole else 'path'}_code{code}_align"
+    run = Path(folder) / f"{path}_code{code}_align"
     vdd_lo = float(environment["SIGNOFF_VDD_LO"])
-    run_deck(run, "align", transient_deck(environment, code, None, library, whole), "transient done")
-    controller_check(run, "align", code, vdd_lo, whole)
+    run_deck(run, "align", transient_deck(environment, code, None, library, path, side), "transient done")
+    controller_check(run, "align", code, vdd_lo, path)
     data = np.loadtxt(run / "step.txt", skiprows=1, ndmin=2)
     if data.shape[1] != 2 or data.shape[0] < 100:
         raise BenchError(f"{run / 'step.txt'} holds no usable gate record")
@@ -343,26 +421,41 @@ def aligned_phase(code, folder, environment, library, whole=True):
     return measure.aligned_tone_phase(data[:, 0], data[:, 1], vdd_lo / 2, LO_HZ, tone_start)
 
 
-def mixer_fit(code, folder, environment=None, whole=True, library=None):
-    """Gain and pole of the mixer at one code, with the tone aligned to the drivers' delay and the code
-    held by the controller."""
+def mixer_fit(code, folder, environment=None, path="whole", library=None, side=None, periods=RECORD_PERIODS):
+    """Gain and pole of the mixer at one code, with the tone aligned to the drivers' delay and, on the
+    paths with banks, the code held by the controller."""
     environment = environment or corner_environment()
     folder = Path(folder).resolve()
-    library = library or build_controller(folder / "controller")
-    phase = aligned_phase(code, folder, environment, library, whole)
-    run = folder / f"{'whole' if whole else 'path'}_code{code}"
-    run_deck(run, "step", transient_deck(environment, code, phase, library, whole), "transient done")
-    ready = controller_check(run, "step", code, float(environment["SIGNOFF_VDD_LO"]), whole)
-    source = "bypass" if code == MID_SCALE else "test code"
-    print(f"controller: code {code} from {source} on the pins {ready * 1e9:.2f} ns after start, "
-          f"held to {record_stop() * 1e9:.0f} ns with the detector controls low")
+    if path != "fixed":
+        library = library or build_controller(folder / "controller")
+    phase = aligned_phase(code, folder, environment, library, path, side)
+    run = folder / f"{path}_code{code}"
+    run_deck(run, "step", transient_deck(environment, code, phase, library, path, side, periods),
+             "transient done")
+    stop = LO_ENABLE_AT + (TONE_START_PERIODS + periods) * LO_PERIOD
+    ready = controller_check(run, "step", code, float(environment["SIGNOFF_VDD_LO"]), path)
+    if ready is not None:
+        source = "bypass" if code == MID_SCALE else "test code"
+        print(f"controller: code {code} from {source} on the pins {ready * 1e9:.2f} ns after start, "
+              f"held to {stop * 1e9:.0f} ns with the detector controls low")
     gain, pole = fit_transient(run)
     return abs(gain), pole, phase
 
 
-def mixer_pole(code, folder):
-    """Fitted mixer pole in Hz at one code on the calibration path, for the target code."""
-    return mixer_fit(code, folder, whole=False)[1]
+def searched_code_fit(folder, environment):
+    """Rejection's pole: a short fit at mid-scale picks the code, then a fit at that code, both on the
+    fixed path with the extracted bank's capacitance at each code."""
+    capacitance = bank_capacitances(folder, environment, range(BANK_TOP + 1))
+    middle, side = capacitance[MID_SCALE]
+    _, mid_pole, _ = mixer_fit(MID_SCALE, folder, environment, "fixed", side=side, periods=CODE_PICK_PERIODS)
+    code = min(capacitance, key=lambda trial: abs(mid_pole * middle / capacitance[trial][0] - measure.TARGET_POLE_HZ))
+    print(f"bank at code {MID_SCALE}: {middle * 1e12:.2f} pF; fixed path pole {mid_pole / 1e6:.4f} MHz "
+          f"over {CODE_PICK_PERIODS} LO periods")
+    print(f"searched code {code}, computed from that pole and the bank's capacitance at each code in place "
+          f"of the search; bank at code {code}: {capacitance[code][0] * 1e12:.2f} pF")
+    gain, pole, phase = mixer_fit(code, folder, environment, "fixed", side=capacitance[code][1],
+                                  periods=REJECTION_PERIODS)
+    return code, gain, pole, phase
 
 
 def biquad_response(folder, environment):
@@ -396,9 +489,9 @@ def main():
     try:
         environment = corner_environment()
         folder = Path(environment["SIGNOFF_DIR"]).resolve()
-        library = build_controller(folder / "controller")
+        library = None if arguments.searched_code else build_controller(folder / "controller")
         if arguments.path_pole:
-            gain, pole, phase = mixer_fit(MID_SCALE, folder, environment, whole=False, library=library)
+            gain, pole, phase = mixer_fit(MID_SCALE, folder, environment, "calibration", library=library)
             code = measure.target_code(pole, MID_SCALE)
             print(f"calibration path at code {MID_SCALE}: mixer gain {gain:.4f}, tone phase {phase:.1f} degrees")
             print(f"pole_mhz = {pole / 1e6:.4f}")
@@ -411,22 +504,13 @@ def main():
         with ThreadPoolExecutor(max_workers=1) as pool:
             biquad_job = pool.submit(biquad_response, folder, environment)
             if arguments.searched_code:
-                # The search is not joined to this bench yet, so the code comes from a pole fitted at
-                # mid-scale on the calibration path.
-                path_pole = mixer_fit(MID_SCALE, folder, environment, whole=False, library=library)[1]
-                code = measure.target_code(path_pole, MID_SCALE)
-                print(f"calibration path: pole {path_pole / 1e6:.4f} MHz at code {MID_SCALE}")
-                print(f"searched code {code}, computed from that pole in place of the search and held "
-                      "through the controller's test code")
+                code, gain, pole, phase = searched_code_fit(folder, environment)
             else:
                 code = MID_SCALE
-            # The rejection takes its pole from the calibration path too, which costs a third of the
-            # whole circuit's CPU and carries the same mixer, drivers, servo, banks and input load.
-            gain, pole, phase = mixer_fit(code, folder, environment, whole=not arguments.searched_code,
-                                          library=library)
+                gain, pole, phase = mixer_fit(code, folder, environment, library=library)
             frequency, biquad = biquad_job.result()
         print(f"tone phase {phase:.1f} degrees, aligned to the falling edge of gate_p")
-        found = report("calibration path" if arguments.searched_code else "whole circuit", code, gain, pole,
+        found = report("fixed path" if arguments.searched_code else "whole circuit", code, gain, pole,
                        frequency, biquad)
         if arguments.searched_code:
             print(f"code = {code}")

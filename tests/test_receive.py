@@ -160,3 +160,32 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(receive.BenchError):
         receive.corner_environment()
+
+
+def test_square_side_recovers_a_known_square():
+    area, edge = 1.5e-3, 1.0e-10
+    sides = receive.REFERENCE_SIDES
+    references = [area * side ** 2 + 4 * edge * side for side in sides]
+    side = 460.5e-6
+    capacitance = area * side ** 2 + 4 * edge * side
+    assert receive.square_side(capacitance, sides, references) == pytest.approx(side, rel=1e-9)
+
+
+def test_square_side_larger_capacitance_gives_larger_square():
+    sides = receive.REFERENCE_SIDES
+    references = [1.5e-3 * side ** 2 for side in sides]
+    assert receive.square_side(2e-10, sides, references) > receive.square_side(1e-10, sides, references)
+
+
+def test_square_side_refuses_swapped_references():
+    sides = receive.REFERENCE_SIDES
+    references = [1.5e-3 * side ** 2 for side in reversed(sides)]
+    with pytest.raises(measure.MeasurementError):
+        receive.square_side(1e-10, sides, references)
+
+
+def test_fixed_path_has_no_bank_and_one_square_a_side():
+    text = receive.fixed_path(400e-6)
+    assert " cap_bank" not in text
+    assert text.count("cap_cmim w=400.000u l=400.000u") == 2
+    assert text.splitlines()[0].endswith("vdd vdd_lo vss")
