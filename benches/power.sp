@@ -75,10 +75,10 @@ save i(vdd) i(vdd_lo) vdd vdd_lo
 save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(det_en) v(int_rst) v(chop) v(strobe)
 * Event-driven instances drop trtol to 1, which doubles the time points. Keep the analog 7.
 set xtrtol=7
-* Averaged over 124 whole LO periods after the servo has settled (lo_en at 1 ns).
-tran 10p 212n 0 10p
+* Averaged over 50 whole LO periods once the servo has had its 150 ns to settle (lo_en at 1 ns).
+tran 10p 172n 0 10p
 let supply = -i(vdd)*v(vdd) - i(vdd_lo)*v(vdd_lo)
-meas tran power_w avg supply from=162n to=212n
+meas tran power_w avg supply from=151.5n to=171.66n
 let power_mw = power_w*1e3
 print power_mw
 * code and detector controls on the pins
@@ -87,9 +87,9 @@ let code = 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) 
 let controls = (v(det_en) gt half) + (v(int_rst) gt half) + (v(chop) gt half) + (v(strobe) gt half)
 meas tran code_ready when code=31.5 rise=1
 let code_ready_ns = code_ready*1e9
-meas tran code_low min code from=1n to=212n
-meas tran code_high max code from=1n to=212n
-meas tran controls_high max controls from=0 to=212n
+meas tran code_low min code from=1n to=172n
+meas tran code_high max code from=1n to=172n
+meas tran controls_high max controls from=0 to=172n
 print code_ready_ns
 .endc
 .end
