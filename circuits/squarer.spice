@@ -48,13 +48,13 @@ xsb4 gmn chopd gbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * gm/ID 11 at 10 uA, L 1
 xpb ib ib vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
 xpoff ib en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* four cells of 10 uA
-xpt s ib vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=7.65p ad=7.65p ps=48.1u pd=48.1u
+* eight devices of 10 uA
+xpt s ib vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=15.3p ad=15.3p ps=96.2u pd=96.2u
 xpr1 nb ib vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
 xpr2 vcn ib vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
-* gm/ID 16 at 10 uA
-xnb nb nb vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xnr3 vpc nb vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* gm/ID 16 at 10 uA, L 2 like the sinks
+xnb nb nb vss vss sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
+xnr3 vpc nb vss vss sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
 * Vgs near 0.57 V at 10 uA, 0.2 V above the folding nodes
 xnbc vcn vcn vss vss sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * Vsg near 0.88 V at 10 uA, leaves 0.3 V across the PMOS mirror under its cascode
@@ -73,15 +73,32 @@ xqa2 fa gan s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=1
 xqb1 fb gbp s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xqb2 fb gbn s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
+* COMMON-MODE REFERENCES
+* Each cell has a reference pair on the same tail, with its gates at the centre of the cell's own
+* gates and its drains on the other output. A common mode at a cell's gates then moves both outputs
+* alike, so neither the 2 MHz common-mode difference that the held-on switches leave between main
+* and replica nor the common-mode steps that the chopper carries between the coupling nodes reaches
+* the filter. At slow they read as -1.2% of amplitude without the references and +0.3% with them,
+* which is the cells' third-order term.
+* rhigh of 450 kohm a side, so the centre follows the gates with a pole above 10 MHz
+xtap1 gap gca vss rhigh w=0.5u l=150u b=0
+xtap2 gan gca vss rhigh w=0.5u l=150u b=0
+xtap3 gbp gcb vss rhigh w=0.5u l=150u b=0
+xtap4 gbn gcb vss rhigh w=0.5u l=150u b=0
+xqa3 fb gca s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqa4 fb gca s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqb3 fa gcb s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xqb4 fa gcb s vdd sg13_lv_pmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
 * FOLDED CASCODE
 * The cells fold into NMOS cascodes so the output swings 0.35 to 0.85 V at several Mohm.
-* sinks of 30 uA, gm/ID 16, L 1
-xnsa fa nb vss vss sg13_lv_nmos w=18u l=1u ng=3 as=4.08p ad=4.08p ps=25.4u pd=25.4u
-xnsb fb nb vss vss sg13_lv_nmos w=18u l=1u ng=3 as=4.08p ad=4.08p ps=25.4u pd=25.4u
-* 10 uA cascodes at the bias diode's W/L. L 2 (past the table's 1 um) raises gm/gds and with it the
-* output resistance, which otherwise leaks the loop filter and shrinks the signal at fast.
-xnca ua vcn fa vss sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
-xncb y vcn fb vss sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
+* sinks of 50 uA, gm/ID 16, L 2 for output resistance
+xnsa fa nb vss vss sg13_lv_nmos w=60u l=2u ng=10 as=12.2p ad=12.2p ps=76u pd=76u
+xnsb fb nb vss vss sg13_lv_nmos w=60u l=2u ng=10 as=12.2p ad=12.2p ps=76u pd=76u
+* 10 uA cascodes. L 4 (past the table's 1 um) raises gm/gds and with it the output resistance,
+* which otherwise leaks the loop filter and shrinks the signal at fast.
+xnca ua vcn fa vss sg13_lv_nmos w=24u l=4u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
+xncb y vcn fb vss sg13_lv_nmos w=24u l=4u ng=4 as=5.1p ad=5.1p ps=31.7u pd=31.7u
 
 * SUBTRACTING MIRROR
 * gm/ID 14 at 10 uA, low-voltage cascode

@@ -31,6 +31,7 @@ CAL_EN_AT = 50e-9
 MID_SCALE = 32
 TOP_CODE = 63
 LOGIC_EDGE = 100e-12
+LOGIC_DELAY = 100e-12
 STAND_IN_STEP = 1e-9
 
 # The attenuator is set half an LSB low, so that the truncating search ends centred on the pole.
@@ -324,7 +325,7 @@ def controller_lines(code, library, vdd_lo):
         "* CONTROLLER, Verilator through d_cosim",
         f".model logic_in adc_bridge(in_low={threshold} in_high={threshold} rise_delay=10p fall_delay=10p)",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd_lo} t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
-        f".model controller d_cosim simulation=\"{library}\"",
+        f".model controller d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.6g}",
         f"aread [{analog_in}] [{digital_in}] logic_in",
         f"alogic [{digital_in}] [{digital_out}] controller",
         f"adrive [{digital_out}] [{analog_out}] logic_out",
@@ -368,6 +369,8 @@ def decision_deck(environment, code, library, stand_in=False):
         *controller_lines(code, library, vdd_lo),
         "",
         ".control",
+        # The controller's event-driven instances would drop trtol to 1 and double the time points.
+        "set xtrtol=7",
         "save v(filter_p) v(filter_n) v(decision_drive) v(det_en) " + " ".join(PROBES),
         f"tran {step:.6g} {STOP:.6g} 0 {largest:.6g}",
         "let filter = v(filter_p) - v(filter_n)",

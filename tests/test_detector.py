@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 
 import numpy as np
 import pytest
@@ -107,3 +108,25 @@ def test_node_phasors_of_a_short_or_missing_record_fail(tmp_path):
     (tmp_path / "garbled.txt").write_text("0 1 2\n1 2 3\n")
     with pytest.raises(BenchError):
         detector.node_phasors(tmp_path / "garbled.txt", 1e-6, 3e-6)
+
+
+def deck_environment():
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2",
+            "SIGNOFF_VDD_LO": "1.2", "SIGNOFF_TEMP": "27"}
+
+
+def test_decision_deck_keeps_the_event_driven_timestep_and_delays():
+    deck = detector.decision_deck(deck_environment(), 25, "controller.so", stand_in=True).splitlines()
+    tran = next(index for index, line in enumerate(deck) if line.startswith("tran "))
+    assert deck.index("set xtrtol=7") < tran
+    controller = next(line for line in deck if line.startswith(".model controller d_cosim"))
+    assert float(re.search(r"delay=(\S+)", controller).group(1)) == pytest.approx(100e-12)
+    bridge_in = next(line for line in deck if "adc_bridge" in line)
+    assert "rise_delay=10p" in bridge_in and "fall_delay=10p" in bridge_in
+    bridge_out = next(line for line in deck if "dac_bridge" in line)
+    assert float(re.search(r"t_rise=([^ )]+)", bridge_out).group(1)) == pytest.approx(100e-12)
+
+
+def test_target_deck_has_no_event_driven_instance():
+    deck = detector.target_deck(deck_environment(), 25)
+    assert "d_cosim" not in deck and "set xtrtol" not in deck
