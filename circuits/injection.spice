@@ -10,10 +10,10 @@ xpb ib ib vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
 xpr1 nb ib vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
 xpr2 vc ib vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
 * L 2 like the tails it sets, 100 uA each
-xnb nb nb vss vss sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
+xnb nb nb vss vss sg13_lv_nmos w=48u l=2u ng=8 as=9.79p ad=9.79p ps=60.8u pd=60.8u
 * Vgs near 0.48 V at 10 uA, leaves 0.17 V across the NMOS mirrors under their cascodes
 xnbc vc vc vss vss sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnr3 vpc nb vss vss sg13_lv_nmos w=12u l=2u ng=2 as=3.06p ad=3.06p ps=19u pd=19u
+xnr3 vpc nb vss vss sg13_lv_nmos w=48u l=2u ng=8 as=9.79p ad=9.79p ps=60.8u pd=60.8u
 * Vsg near 0.88 V at 10 uA, leaves 0.3 V across the PMOS mirrors under their cascodes
 xpbc vpc vpc vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
@@ -29,12 +29,14 @@ xnoff4 h2 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * DEGENERATED PAIR
 * The pair runs at twice the branch current and the bleeds below return the difference, so the
-* tone swings each device by a sixth of its current instead of a third. The main cell at the full
-* tone then compresses within 0.2% of the replica cell at the attenuated tone, also at slow.
-* 100 uA, L 2 keeps the tails' output conductance small where they shunt the degeneration
-xnt1 s1 nb vss vss sg13_lv_nmos w=120u l=2u ng=20 as=24.5p ad=24.5p ps=152u pd=152u
-xnt2 s2 nb vss vss sg13_lv_nmos w=120u l=2u ng=20 as=24.5p ad=24.5p ps=152u pd=152u
-* gm/ID 14 at 100 uA, gm near 1.4 mS against 10.8 kohm of degeneration. Short and narrow, because
+* tone swings each device by a sixth of its current instead of a third, so the main cell at the full
+* tone compresses nearly as little as the replica cell at the attenuated tone.
+* 100 uA. The tails shunt the degeneration, so L 2 keeps their conductance small and W/L 240 keeps
+* them saturated at the tone's low peak. At W/L 60 they reached triode at slow process and 85 C,
+* where the main cell then read 1.9% larger than the replica cell.
+xnt1 s1 nb vss vss sg13_lv_nmos w=480u l=2u ng=80 as=97.9p ad=97.9p ps=608u pd=608u
+xnt2 s2 nb vss vss sg13_lv_nmos w=480u l=2u ng=80 as=97.9p ad=97.9p ps=608u pd=608u
+* gm/ID 14 at 100 uA, gm near 1.4 mS against 11.8 kohm of degeneration. Short and narrow, because
 * the attenuator's lattice is set for the replica cell's 18 fF of input capacitance. A 32/0.5 um pair
 * had 49 fF and moved the attenuator's ratio by -0.23%.
 xn1 g1 in_p s1 vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.08p ad=4.08p ps=26u pd=26u
@@ -42,7 +44,7 @@ xn2 g2 in_n s2 vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.08p ad=4.08p ps=26u pd=2
 * bleeds of 50 uA, five times the reference
 xbl1 g1 ib vdd vdd sg13_lv_pmos w=50u l=1u ng=10 as=12.8p ad=12.8p ps=80u pd=80u
 xbl2 g2 ib vdd vdd sg13_lv_pmos w=50u l=1u ng=10 as=12.8p ad=12.8p ps=80u pd=80u
-* degeneration, 11 units of 980 ohm
+* degeneration, 12 units of 980 ohm
 xrd0 s1 r1 vss rsil w=0.5u l=70u b=0
 xrd1 r1 r2 vss rsil w=0.5u l=70u b=0
 xrd2 r2 r3 vss rsil w=0.5u l=70u b=0
@@ -53,7 +55,8 @@ xrd6 r6 r7 vss rsil w=0.5u l=70u b=0
 xrd7 r7 r8 vss rsil w=0.5u l=70u b=0
 xrd8 r8 r9 vss rsil w=0.5u l=70u b=0
 xrd9 r9 r10 vss rsil w=0.5u l=70u b=0
-xrd10 r10 s2 vss rsil w=0.5u l=70u b=0
+xrd10 r10 r11 vss rsil w=0.5u l=70u b=0
+xrd11 r11 s2 vss rsil w=0.5u l=70u b=0
 
 * PMOS LOADS
 * Low-voltage cascode diodes hold each mirror input at the Vds of its output, so the PMOS and NMOS
