@@ -101,6 +101,20 @@ def crossing(codes, values, level):
     raise BenchError(f"no crossing of {level:.6g} between codes {pairs[0][0]} and {pairs[-1][0]}")
 
 
+def bank_codes(centre, offsets):
+    """Codes at centre + offset inside the bank. An offset that the bank's end clips onto the code of
+    a smaller offset on the same side, or onto the centre itself, is dropped, so no decision runs twice."""
+    codes = {}
+    for offset in sorted(offsets, key=abs):
+        code = min(max(centre + offset, 0), TOP_CODE)
+        if code == centre or code in codes.values():
+            continue
+        codes[offset] = code
+    if not any(offset < 0 for offset in codes) or not any(offset > 0 for offset in codes):
+        raise BenchError(f"the target code {centre} leaves no decision on one side inside the bank")
+    return dict(sorted(codes.items()))
+
+
 def line_zero(codes, values):
     """Zero and slope of a least-squares line through values against code."""
     codes = np.asarray(codes, dtype=float)
@@ -573,7 +587,7 @@ def main():
         else:
             centre, pole = find_target(folder)
             offsets = [-2, 2]
-        codes = {offset: min(max(centre + offset, 0), TOP_CODE) for offset in offsets}
+        codes = bank_codes(centre, offsets)
         jobs = [(folder / f"decision_{offset:+d}",
                  decision_deck(environment, code, library, arguments.stand_in), "decision")
                 for offset, code in codes.items()]
@@ -602,11 +616,16 @@ def main():
     else:
         print(f"mid-scale pole {pole / 1e6:.4f} MHz")
     errors = 0
+    for offset in offsets:
+        if offset not in codes:
+            print(f"offset {offset:+d} falls outside the bank: its decision was not run, and the outermost "
+                  "decision on that side is the one counted")
+    outermost = {min(codes), max(codes)}
     for offset, values in results.items():
         # Below target the pole is above 1 MHz, so the mixer node must read larger, and above it smaller.
         expected = 1 if offset < 0 else 0
         decided = 1 if values["decision_level"] > vdd_lo / 2 else 0
-        if abs(offset) == 2:
+        if offset in outermost:
             errors += decided != expected
         label = f"minus{-offset}" if offset < 0 else f"plus{offset}"
         print(f"code {codes[offset]} ({offset:+d}): mixer {values['main_mv']:.2f} mV and replica "

@@ -130,3 +130,19 @@ def test_decision_deck_keeps_the_event_driven_timestep_and_delays():
 def test_target_deck_has_no_event_driven_instance():
     deck = detector.target_deck(deck_environment(), 25)
     assert "d_cosim" not in deck and "set xtrtol" not in deck
+
+
+def test_bank_codes_keep_four_distinct_codes_inside_the_bank():
+    assert detector.bank_codes(25, [-2, -1, 1, 2]) == {-2: 23, -1: 24, 1: 26, 2: 27}
+
+
+def test_bank_codes_drop_an_offset_clipped_onto_another_at_either_end():
+    assert detector.bank_codes(62, [-2, -1, 1, 2]) == {-2: 60, -1: 61, 1: 63}
+    assert detector.bank_codes(1, [-2, -1, 1, 2]) == {-1: 0, 1: 2, 2: 3}
+
+
+def test_bank_codes_with_no_code_on_one_side_fail():
+    with pytest.raises(BenchError):
+        detector.bank_codes(63, [-2, -1, 1, 2])
+    with pytest.raises(BenchError):
+        detector.bank_codes(0, [-2, 2])
