@@ -239,3 +239,55 @@ Scratch copies of the servo and reff testbenches and `signoff sim` runs on 2026-
 - **The first fresh-clone sign-off run ended SIGNOFF FAIL.** The LO driver's rows had no reason for a
   testbench that never uses {vdd}, which signoff treats as an error, and the servo's settling row, met at
   147 ns, was still on the pending list. The rows now state that the drivers run from vdd_lo alone.
+
+## Tuning detector, fourth cut
+
+From the detector testbench with `signoff sim` (extracted attenuator and replica, schematic elsewhere),
+2026-12-22, at tt, slow and fast.
+
+- **The injection cells divided their current differently into the two node impedances at fast**
+  (+0.80 codes). Their cascoded outputs had 35 kohm there, and the main node, whose impedance is only half
+  real at target, took 0.6% more of its cell's current than the replica node. Gain-boosted NMOS cascodes
+  lift the output resistance to about 400 kohm.
+- **The main cell compressed more than the replica cell at slow** (-0.45 of the -1.02 codes), since the
+  full tone swung its pair by a third of its current. The pair now runs at twice the branch current with
+  bleeds that return the difference, so the tone swings each device by a sixth.
+- **The squarers read the common-mode difference that the held-on switches leave between main and
+  replica** (-0.61 codes at slow). Each squarer cell now has a reference pair at the centre of its own gates.
+- **The injection tails reached triode at slow process and 85 C,** where the main cell then read 1.9% more
+  than the replica cell (ss, 1.08 V, 85 C: +1.61 codes). Tails of W/L 240, with a twelfth degeneration unit,
+  bring that crossing to +0.69 codes.
+- **The decision decks ran at trtol 1,** because XSPICE instances lower it silently; they set `xtrtol=7`
+  now, and the controller has a 100 ps delay.
+- **A target near the bank's end left two decisions on one code** (ff, 1.32 V, -40 C: target 61.6, so +1
+  and +2 both fell on 63), and the balance fit refused them. A decision that the bank's end clips onto
+  another code is dropped, and the outermost decision on that side counts for the sign.
+
+## LO driver, duty range (open)
+
+- **The servo settles at the ends of the duty range at slow and fast.** A sweep of the driver pair's high
+  time against the duty voltage (the lo_driver testbench's deck with six duty levels, scratch runs,
+  2026-12-22) gives the high time that the servo settles at: about 260 ps at slow, 222 ps at tt and 208 ps
+  at fast. At half the supply the present driver gives 188, 219 and 223 ps, so the fixed part of the stage
+  would have to be wider at slow and narrower at fast, which no width ratio of one stage does.
+- **A complementary pair of duty branches** (the PMOS branch doubled to 12 um, and an NMOS branch of 2.4 um
+  beside the pull-down that narrows the high time as the duty voltage rises) moved the settling points from
+  0.12, 0.36 and 0.59 of the supply (slow, tt, fast) to about 0.23, 0.42 and 0.53. The gain at those points
+  was still 3.5:1 between slow and fast (about 390 against 110 ps per V), and at slow the gate stopped
+  switching at high duty voltages. Not taken. The next step is a branch whose strength follows a bias
+  current that tracks the switch threshold, so that the needed high time falls at one duty level at every
+  corner.
+
+## Duty servo, fourth cut (open)
+
+- **Driver mismatch still reads as resistance** (reff_match_mismatch, -8.9% to +5.0% over 8 seeds at tt).
+  A dummy of two eighth-scale mixers with their gates crossed, so that each output has a switch on each LO
+  phase, was drafted, together with a reff testbench that compares both current signs. Its eight seeds
+  were stopped before they ended and gave no figure, so it was not taken.
+
+## Testbenches and sign-off, second part
+
+- **A power run without the controller's library** failed after ten minutes, because build/cosim was
+  missing in that working copy and d_cosim could not load it. `make cosim` builds it, and the sign-off run
+  builds it before any testbench.
+

@@ -169,17 +169,33 @@ comparison reads as resistance. The table was not run at slow, nor for the sourc
 
 ## Tuning detector
 
-`signoff sim signoff/fritunedpole.toml detector` (schematic, 2026-12-22, before the core was drawn):
+`signoff sim signoff/fritunedpole.toml detector` on 2026-12-22, with the injection and squarer cells of
+the detector's fourth cut (doc/failures.md), run in the detector's working copy at the content of commit
+98e3551 (extracted attenuator and replica, schematic elsewhere). The row "balance before this cut" comes from the
+sign-off run of the same day.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | wrong decisions at -2 and +2 | 0 | 0 | 0 |
-| decisions at -2, -1, +1, +2 | 1 1 0 0 | 1 1 0 0 | 1 1 1 0 |
-| target code at the tone's level | 24.961 | 11.493 | 33.451 |
-| balance (codes from target) | -0.133 | -1.062 | +0.659 |
-| LSB at the loop filter (mV) | 27.1 | 62.6 | 15.9 |
-| attenuator error in circuit (%) | -0.019 | +0.034 | +0.072 |
-| CPU (core-minutes) | 4.8 | 5.1 | 3.2 |
+| decisions at -2, -1, +1, +2 | 1 1 0 0 | 1 1 0 0 | 1 1 0 0 |
+| target code at the tone's level | 25.037 | 10.893 | 33.568 |
+| balance (codes from target) | +0.099 | +0.051 | +0.105 |
+| balance before this cut (codes) | -0.022 | -1.024 | +0.802 |
+| node amplitudes' balance (codes) | -0.012 | -0.182 | +0.001 |
+| LSB at the loop filter (mV) | 25.9 | 60.2 | 14.7 |
+| attenuator error in circuit (%) | -0.124 | -0.061 | -0.027 |
+| CPU (core-minutes) | 3.58 | 6.34 | 3.56 |
+
+At the crossings, with `signoff sim records/crossings.toml detector` on the merged main (2026-12-22):
+
+| Crossing | target code | decisions | balance (codes) | attenuator error (%) | CPU (min) |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 3.438 | 1 1 0 0 | +0.691 | -0.965 | 4.2 |
+| ff, 1.32 V, -40 C | 61.647 | 1 1 0 (+2 clipped at 63) | -0.606 | +0.488 | 3.7 |
+
+At these two ends the target lies near the bank's ends, where the phase at target is +18 and -16 degrees,
+and the attenuator's ratio moves by up to 1%. A run at ff, 1.08 V, 85 C with the cut before the wider tails gave +0.137 codes; it was not run
+again since.
 
 The comparator's offset, from a ramp with repeated strobes over 16 seeds a corner (scratch runs), is
 3.1, 3.0 and 3.3 mV at 3 sigma at tt, slow and fast, so one LSB is 8.7, 20.8 and 4.8 times that. Near code
