@@ -37,15 +37,15 @@ Two choices set this design apart from a passive mixer driven by a small sine:
 
 ## Results
 
-The figures below come from the sign-off runs of 2026-12-22 on fresh clones, which ended SIGNOFF OPEN (doc/runs.md). The four drawn
+The figures below come from the sign-off run of 2026-12-22 at commit c542613 on a fresh clone, which ended SIGNOFF OPEN (doc/runs.md). The four drawn
 cells (mixer_core, replica, attenuator and cap_bank) are simulated from their extracted layouts, and every
 other block from its schematic with junction areas and estimated wire loads. Rows marked open stand on the
 pending list with their reasons.
 
 | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.09 dB | 15.12 dB | 15.19 dB | met |
-| Rejection at 5 MHz, at the code from the fitted pole | at least 32 dB | 41.8 dB (code 25) | 44.2 dB (code 12) | 39.4 dB (code 34) | met |
+| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.09 dB | 15.11 dB | 15.18 dB | met |
+| Rejection at 5 MHz, at the code from the pole fitted with each bank as a MIM square of its extracted capacitance | at least 32 dB | 41.9 dB (code 26) | 44.2 dB (code 12) | 39.5 dB (code 35) | met |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | met |
 | CMFB phase margin, worst loop | at least 50 deg | 90.1 deg | 90.4 deg | 89.8 deg | met |
 | Duty servo phase margin, from the closed loop's step | at least 50 deg | 56.9 deg | no fit | no fit | open at slow and fast |
@@ -56,7 +56,7 @@ pending list with their reasons.
 | The same at 50 mV DC, the tone's peak (project row) | within 1% | -0.01% | -5.47% | -1.09% | open at slow and fast |
 | The same over 8 mismatch seeds at tt (project row) | within 1% | -8.6% to +4.7% | | | open |
 | Servo settling after lo_en (project row) | at most 150 ns | 73 ns | 147 ns | 126 ns | met |
-| Detector balance at the tone's level (project row) | within 1 code | -0.02 | -1.02 | +0.80 | open at slow |
+| Detector balance at the tone's level (project row) | within 1 code | +0.10 | +0.05 | +0.11 | met |
 
 At code 32 the untrimmed mixer pole is 0.896 MHz at tt, 0.682 MHz at slow and 1.045 MHz at fast, and the
 combined corner 0.961, 0.805 and 1.082 MHz. Over the four process and temperature ends the pole spans

@@ -5,6 +5,41 @@ transistors with junction areas and estimated wire loads. "Extracted" means that
 attenuator and cap_bank come from their drawn layouts (capacitance only) while the rest stays schematic,
 which is what every run of signoff/fritunedpole.toml does since the core was drawn.
 
+## Sign-off run of 2026-12-22, afternoon, at commit c542613
+
+`.ci/run` on a fresh clone of c542613 with an empty HOME, alone on the 8-core machine, took 33 min 35 s of
+wall time and 202 CPU-minutes (12,116 s of user time of the run and its children). It passed 94 tests and
+ended as the runs before: attenuator, mixer_core and replica SIGNOFF PASS, cap_bank SIGNOFF OPEN (MIM.gR)
+and the whole circuit SIGNOFF OPEN with exit 0, 13 of its 28 rows met. The figures (extracted core,
+schematic elsewhere) equal those of the run below except for these:
+
+| Row | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| receive_typical, conversion_gain (dB) | 15.089 | 15.111 | 15.180 | at least 10 |
+| rejection on the fixed path (dB) | 41.893 (code 26) | 44.177 (code 12) | 39.450 (code 35) | at least 32 |
+| power (mW) | 1.954 | | | at most 2.5 |
+| detector_balance (codes) | +0.099 | +0.051 | +0.105 | -1 to 1 |
+| attenuator_ratio (%) | -0.124 | -0.061 | -0.027 | -0.3 to 0.3 |
+| reff_match_mismatch, 8 seeds at tt (%) | -8.556 to +4.693 | | | -1 to 1 |
+
+The servo's phase margin again gave 56.9 degrees at tt and no fit at slow and fast. The wall time of each
+testbench's runs inside that sign-off run, one ngspice thread a run (file times of each run's folder; the
+two detector decisions of a corner run side by side, so their CPU is up to twice their wall time):
+
+| Testbench | tt | slow | fast | Seeds | Total (min) |
+|---|---|---|---|---|---|
+| receive | 26.4 | 26.4 | 32.3 | | 85.1 |
+| reff | 3.8 | 4.2 | 5.0 | 8 at tt, 3.8 to 4.2 each | 45.1 |
+| rejection | 8.1 | 7.9 | 10.6 | | 26.6 |
+| servo | 5.2 | 4.9 | 5.7 | | 15.8 |
+| power | 12.2 | | | | 12.2 |
+| detector | 3.3 | 5.0 | 2.8 | | 11.1 |
+| comparator | | | | 16 at tt, 0.2 each | 3.0 |
+| lo_driver, startup, cmfb, noise | 0.7 | 0.7 | 0.5 | | 1.9 |
+
+Against the plan's 185 CPU-minutes the run still takes 202, though on a 2-core machine that is about 101
+minutes of simulation, within CI's 120. The receive testbench is now the largest part.
+
 ## Sign-off run of 2026-12-22
 
 `.ci/run` on a fresh clone with an empty HOME, on an 8-core machine, at commit 2ec8399, took 38 min 45 s of
@@ -104,6 +139,30 @@ code pins from static sources, before the controller was joined.
 | mixer gain (dB) | 1.759 | 2.351 | 1.978 |
 
 The slow corner now mixes. The gain there was 4.6 dB with the old driver.
+
+## Rejection on the fixed path, and the shorter power record
+
+Commit 9415a5f fits the rejection's pole on a fixed path: the LO drivers, servo, mixer and the biquad's
+input cell, with each bank replaced by one MIM square whose side gives the extracted bank's capacitance at
+the code (from a 1 MHz .ac of the extracted cap_bank at all 64 codes). The code comes from a 150-period fit
+at mid-scale and the measured bank, and the final fit takes 350 periods. Refits of the records of the
+sign-off run at commit dcdaaba with 500, 350, 250 and 150 periods put the pole within 0.05% of the
+500-period figure at 350 periods, 0.3% at 250 and about 1% at 150. `signoff sim` of the rejection
+testbench on 2026-12-22 (extracted bank and core, schematic elsewhere, machine shared with other runs):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| code | 26 | 12 | 35 |
+| fitted pole (MHz) | 0.9861 | 0.9948 | 0.9990 |
+| combined corner (MHz) | 0.9955 | 0.9268 | 1.0625 |
+| rejection at 5 MHz (dB) | 41.893 | 44.177 | 39.450 |
+| CPU | about 7.5 min (wall) | 7.7 min | 9.4 min |
+
+At tt the extracted bank measured 180.0 pF at code 0, 362.5 pF at 32 and 538.1 pF at 63. A 60 ns run of
+the calibration path took 97.5 s of CPU with the banks and 49.9 s with the fixed squares.
+
+The power testbench now averages 50 LO periods from 151.5 to 171.7 ns, after the servo has settled, and
+stops at 172 ns: 1.9533 mW at tt (schematic, extracted core), 710 s of CPU on a shared machine.
 
 ## Bank reach
 
@@ -231,25 +290,45 @@ for the same reason, while the two pole fits in the bank reach table were made a
 | ss, 1.08 V, 85 C | 90.6 | 27.5 |
 | ff, 1.32 V, -40 C | 89.7 | 17.0 |
 
-The noise limit is stated at the typical corner, where the estimate is 21.4 nV/rtHz. The reff, servo,
-start-up and detector testbenches have not been run at the crossings with the present servo.
+The noise limit is stated at the typical corner, where the estimate is 21.4 nV/rtHz.
+
+The reff, servo and start-up testbenches were run at the same crossings with `signoff sim
+records/crossings.toml BENCH --corner NAME` on 2026-12-22, at commit cb1971f (schematic drivers and servo;
+the reff and servo testbenches hold no drawn cell). The detector's crossings are in its section above.
+
+| Crossing | reff at 12 mV (%) | reff at 50 mV DC (%) | servo settle (ns) | settled duty (V) | servo step fit | start-up (us) |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 C | -0.475 | -0.558 | 72.2 | 0.422 | refused: still moving before the step | 1.573 |
+| ss, -40 C, bcs passives | +0.303 | -7.966 | 125.4 | 0.081 | refused: still moving before the step | 1.762 |
+| ff, 85 C, wcs passives | -0.504 | -1.084 | 147.2 | 0.886 | refused: misses by 5% of the step | 1.719 |
+| ss, 1.08 V, 85 C | +0.379 | -1.518 | 169.0 | 0.298 | refused: misses by 66% of the step | 1.750 |
+| ff, 1.32 V, -40 C | -0.933 | -0.613 | 145.4 | 0.566 | refused: still moving before the step | 1.676 |
+
+The project's limits are 0.5% and 1% for the two reff figures and 150 ns for the settling; start-up's limit
+is 10 us. Every crossing started with the code at mid-scale 0.5 us after the supply. The servo's step fit
+refuses every crossing, as it does at slow and fast (see the duty servo's rows on the pending list).
+At ss, -40 C with bcs passives and at ff with wcs passives the duty settles near the ends of its range,
+but at the other three it settles between 0.30 and 0.57 V, and why the fit refuses those was not looked
+into. The
+reff testbench took 3.8 to 5.6 CPU-minutes at these crossings, the servo 3.9 to 5.6 and the start-up 16 to
+21 s.
 
 ## CPU time of each testbench at tt
 
-One thread a run, measured with `signoff sim` or by the engineers' own runs of the same decks on
-2026-12-22 while other simulations shared the machine.
+One thread a run. The tt column of the sign-off run at commit c542613 (above), which ran alone, and
+`signoff sim` runs of 2026-12-22 timed with /usr/bin/time on a shared machine where noted.
 
 | Testbench | CPU at tt | Notes |
 |---|---|---|
-| receive | about 19 to 29 min | a 10 ns alignment run and one whole-circuit record of 370 ns; 28.7 min with the controller joined, under heavy load |
-| rejection | 25.0 min | two alignment runs and two calibration-path records, with the controller joined |
-| power | 16.7 min | one whole-circuit transient of 212 ns |
+| receive | 26.4 min (22.5 min user time in a timed `signoff sim` run) | a 10 ns alignment run and one whole-circuit record of 370 ns, with the controller joined |
+| rejection | 8.1 min | a bank .ac at 64 codes, a 150-period fit at mid-scale and a 350-period fit at the code, each after a short alignment run, on the fixed path |
+| power | 12.2 min | one whole-circuit transient of 172 ns |
 | startup | 18 s | 20 us with the LO stopped and the clock held |
 | lo_driver | 21 s | three driver pairs, 5.5 ns |
-| reff | 5.1 min | 225 ns with the servo in the loop |
-| servo | 5.1 min | the closed loop with a step, 230 ns |
-| detector | 3.2 to 5.1 min | target transients and four decisions, two at a time |
-| comparator | 4.5 min | 16 mismatch samples |
+| reff | 3.8 min | 225 ns with the servo in the loop |
+| servo | 5.2 min | the closed loop with a step, 230 ns |
+| detector | 3.3 min of wall time, 3.6 min of CPU in a timed run | target transients and four decisions, two at a time |
+| comparator | 3.0 min | 16 mismatch samples |
 | cmfb | 2 s | two loop-gain .ac runs |
 | noise | 4 s | .noise on the replica path and biquad |
 | drawn cells | 10 to 30 s each | DRC, LVS, extraction and one short testbench |
@@ -265,6 +344,10 @@ circuit's rate of 4.6 s of CPU for each ns that is about 0.86 us of each 5.4 us 
 its decision and there is no result. A whole decision pair needs about seven CPU-hours a decision, which
 this session's five hours could not hold beside the other work, and the servo has changed since the run
 started.
+
+It was not started again later on 2026-12-22: the morning's cores went to three block designs running side
+by side, and the afternoon's to the crossing runs and the sign-off run. A decision pair would have held two
+cores for about seven hours, beyond what was left of either session.
 
 ## Sign-off run of 2026-12-21
 
