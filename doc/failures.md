@@ -274,9 +274,14 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
   beside the pull-down that narrows the high time as the duty voltage rises) moved the settling points from
   0.12, 0.36 and 0.59 of the supply (slow, tt, fast) to about 0.23, 0.42 and 0.53. The gain at those points
   was still 3.5:1 between slow and fast (about 390 against 110 ps per V), and at slow the gate stopped
-  switching at high duty voltages. Not taken. The next step is a branch whose strength follows a bias
-  current that tracks the switch threshold, so that the needed high time falls at one duty level at every
-  corner.
+  switching at high duty voltages. Not taken.
+- **A pull-down starved by a low-overdrive NMOS** (in series with the second stage's pull-down, its gate
+  held by an ideal source in a scratch deck only, 0.6 to 0.95 V and 4 to 32 um) was meant to widen the high
+  time at slow, where the threshold is high, more than at fast. It widened all three alike (at half the
+  supply, about +30 ps at slow, +10 ps at tt and +7 ps at fast with 0.7 V and 16 um), fast too, while slow
+  needs +72 ps and fast -15 ps; below 0.7 V slow and tt stopped switching. Not taken. The next step is to
+  set the duty branch's strength from a bias current that tracks the switch threshold, and to weigh a
+  servo whose integrator gain follows the driver's gain.
 
 ## Duty servo, fourth cut (open)
 
