@@ -41,7 +41,7 @@ two detector decisions of a corner run side by side, so their CPU is up to twice
 same machine, took 31 min 2 s of wall time and 188 CPU-minutes (11,273 s of user time), passed the same 94
 tests, ended every configuration as above with exit 0, and gave the same figures.
 
-Against the plan's 185 CPU-minutes the run at c542613 took 202 and the one at ea05cbd 188, though on a 2-core machine that is about 101
+Against the plan's 185 CPU-minutes the run at c542613 took 202 and the one at ea05cbd 188, though on a 2-core machine that is about 94 to 101
 minutes of simulation, within CI's 120. The receive testbench is now the largest part.
 
 ## Sign-off run of 2026-12-22
