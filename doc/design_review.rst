@@ -113,8 +113,8 @@ none) and the test or run that covers it.
      - The detector bench takes its target from short transients of the stand-in network at the tone's
        own level, decides at -2, -1, +1 and +2 and prints the balance in codes. The injection cells'
        gain-boosted outputs and wider pair current, and a common-mode reference in each squarer cell,
-       bring the balance to +0.10, +0.05 and +0.11 codes at tt, slow and fast (detector testbench,
-       2026-12-22, doc/runs.md).
+       bring the balance to +0.10, +0.05 and +0.11 codes at tt, slow and fast (sign-off run at commit
+       c542613, attenuator and replica extracted, schematic elsewhere; doc/runs.md).
      - detector_sign row; the project's balance row
    * - A full-LO detector decision costs about seven CPU-hours, far beyond a CI run.
      - high
@@ -126,10 +126,11 @@ none) and the test or run that covers it.
        without saying whether the loop or the model failed.
      - medium
      - The phase margin is fitted from the closed loop's step response on transistors with the switching
-       dummy in the loop (55.2 degrees at tt). The averaged model was dropped to save CPU. At slow and fast
+       dummy in the loop (56.9 degrees at tt in the sign-off run at commit c542613, mixer_core and replica
+       extracted). The averaged model was dropped to save CPU. At slow and fast
        the servo settles at the ends of the driver's duty range and the fit refuses the record, which is
        still open; a complementary pair of duty branches left a 3.5:1 gain between slow and fast in
-       scratch runs and was not taken (doc/failures.md).
+       schematic scratch runs and was not taken (doc/failures.md).
      - servo_phase_margin row
    * - The CPU plan did not close at the measured rates. At 2.2, 4.6 and 0.7 s of CPU a ns the old table
        needed at least 275 core-minutes, over two hours on 2 cores.

@@ -248,14 +248,15 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
 - **The injection cells divided their current differently into the two node impedances at fast**
   (+0.80 codes). Their cascoded outputs had 35 kohm there, and the main node, whose impedance is only half
   real at target, took 0.6% more of its cell's current than the replica node. Gain-boosted NMOS cascodes
-  lift the output resistance to about 400 kohm.
+  lift the output resistance to about 400 kohm at fast (the injection netlist's comment, from the scratch
+  runs that sized it).
 - **The main cell compressed more than the replica cell at slow** (-0.45 of the -1.02 codes), since the
   full tone swung its pair by a third of its current. The pair now runs at twice the branch current with
   bleeds that return the difference, so the tone swings each device by a sixth.
 - **The squarers read the common-mode difference that the held-on switches leave between main and
   replica** (-0.61 codes at slow). Each squarer cell now has a reference pair at the centre of its own gates.
 - **The injection tails reached triode at slow process and 85 C,** where the main cell then read 1.9% more
-  than the replica cell (ss, 1.08 V, 85 C: +1.61 codes). Tails of W/L 240, with a twelfth degeneration unit,
+  than the replica cell by the injection netlist's comment (ss, 1.08 V, 85 C crossing: +1.61 codes). Tails of W/L 240, with a twelfth degeneration unit,
   bring that crossing to +0.69 codes.
 - **The decision decks ran at trtol 1,** because XSPICE instances lower it silently; they set `xtrtol=7`
   now, and the controller has a 100 ps delay.
@@ -266,20 +267,21 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
 ## LO driver, duty range (open)
 
 - **The servo settles at the ends of the duty range at slow and fast.** A sweep of the driver pair's high
-  time against the duty voltage (the lo_driver testbench's deck with six duty levels, scratch runs,
-  2026-12-22) gives the high time that the servo settles at: about 260 ps at slow, 222 ps at tt and 208 ps
+  time against the duty voltage (the lo_driver testbench's deck with six duty levels, schematic, scratch
+  runs, 2026-12-22), read at the duty voltages where the sign-off run's servo settled, gives the high time
+  that the servo needs: about 260 ps at slow, 222 ps at tt and 208 ps
   at fast. At half the supply the present driver gives 188, 219 and 223 ps, so the fixed part of the stage
   would have to be wider at slow and narrower at fast, which no width ratio of one stage does.
 - **A complementary pair of duty branches** (the PMOS branch doubled to 12 um, and an NMOS branch of 2.4 um
   beside the pull-down that narrows the high time as the duty voltage rises) moved the settling points from
   0.12, 0.36 and 0.59 of the supply (slow, tt, fast) to about 0.23, 0.42 and 0.53. The gain at those points
-  was still 3.5:1 between slow and fast (about 390 against 110 ps per V), and at slow the gate stopped
-  switching at high duty voltages. Not taken.
+  was still 3.5:1 between slow and fast (about 390 against 110 ps per V), and at slow the run at the three upper duty
+  levels gave no figure, as the deck does when a gate does not cross its measuring levels. Not taken.
 - **A pull-down starved by a low-overdrive NMOS** (in series with the second stage's pull-down, its gate
   held by an ideal source in a scratch deck only, 0.6 to 0.95 V and 4 to 32 um) was meant to widen the high
   time at slow, where the threshold is high, more than at fast. It widened all three alike (at half the
   supply, about +30 ps at slow, +10 ps at tt and +7 ps at fast with 0.7 V and 16 um), fast too, while slow
-  needs +72 ps and fast -15 ps; below 0.7 V slow and tt stopped switching. Not taken. The next step is to
+  needs +72 ps and fast -15 ps; with 4 um at 0.55 and 0.65 V the slow and tt runs gave no figure. Not taken. The next step is to
   set the duty branch's strength from a bias current that tracks the switch threshold, and to weigh a
   servo whose integrator gain follows the driver's gain.
 
@@ -287,8 +289,8 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
 
 - **Driver mismatch still reads as resistance** (reff_match_mismatch, -8.9% to +5.0% over 8 seeds at tt).
   A dummy of two eighth-scale mixers with their gates crossed, so that each output has a switch on each LO
-  phase, was drafted, together with a reff testbench that compares both current signs. Its eight seeds
-  were stopped before they ended and gave no figure, so it was not taken.
+  phase, was drafted, together with a reff testbench that compares both current signs. No run of it
+  with mismatch seeds ended, so there is no figure, and it was not taken.
 
 ## Testbenches and sign-off, second part
 

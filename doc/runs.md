@@ -166,7 +166,8 @@ At tt the extracted bank measured 180.0 pF at code 0, 362.5 pF at 32 and 538.1 p
 the calibration path took 97.5 s of CPU with the banks and 49.9 s with the fixed squares.
 
 The power testbench now averages 50 LO periods from 151.5 to 171.7 ns, after the servo has settled, and
-stops at 172 ns: 1.9533 mW at tt (schematic, extracted core), 710 s of CPU on a shared machine.
+stops at 172 ns: 1.9533 mW at tt in `signoff sim` of the power testbench at commit 27e1c6c (extracted
+core, schematic elsewhere), 710 s of CPU on a shared machine.
 
 ## Bank reach
 
@@ -249,7 +250,9 @@ sign-off run of the same day.
 | attenuator error in circuit (%) | -0.124 | -0.061 | -0.027 |
 | CPU (core-minutes) | 3.58 | 6.34 | 3.56 |
 
-At the crossings, with `signoff sim records/crossings.toml detector` on the merged main (2026-12-22):
+At the crossings, with `signoff sim records/crossings.toml detector` on 2026-12-22, at commit 7bd85c8 (ss,
+1.08 V, 85 C) and at the content of cb1971f (ff, 1.32 V, -40 C), attenuator and replica extracted,
+schematic elsewhere:
 
 | Crossing | target code | decisions | balance (codes) | attenuator error (%) | CPU (min) |
 |---|---|---|---|---|---|
@@ -257,7 +260,7 @@ At the crossings, with `signoff sim records/crossings.toml detector` on the merg
 | ff, 1.32 V, -40 C | 61.647 | 1 1 0 (+2 clipped at 63) | -0.606 | +0.488 | 3.7 |
 
 At these two ends the target lies near the bank's ends, where the phase at target is +18 and -16 degrees,
-and the attenuator's ratio moves by up to 1%. A run at ff, 1.08 V, 85 C with the cut before the wider tails gave +0.137 codes; it was not run
+and the attenuator's ratio moves by up to 1%. A run at ff, 1.08 V, 85 C at commit 6564b60, before the wider tails, gave +0.137 codes; it was not run
 again since.
 
 The comparator's offset, from a ramp with repeated strobes over 16 seeds a corner (scratch runs), is
@@ -297,8 +300,8 @@ for the same reason, while the two pole fits in the bank reach table were made a
 The noise limit is stated at the typical corner, where the estimate is 21.4 nV/rtHz.
 
 The reff, servo and start-up testbenches were run at the same crossings with `signoff sim
-records/crossings.toml BENCH --corner NAME` on 2026-12-22, at commit cb1971f (schematic drivers and servo;
-the reff and servo testbenches hold no drawn cell). The detector's crossings are in its section above.
+records/crossings.toml BENCH --corner NAME` on 2026-12-22, at commit cb1971f (mixer_core and replica extracted in all three testbenches,
+attenuator and cap_bank extracted in the start-up testbench, schematic elsewhere). The detector's crossings are in its section above.
 
 | Crossing | reff at 12 mV (%) | reff at 50 mV DC (%) | servo settle (ns) | settled duty (V) | servo step fit | start-up (us) |
 |---|---|---|---|---|---|---|
@@ -319,7 +322,8 @@ reff testbench took 3.8 to 5.6 CPU-minutes at these crossings, the servo 3.9 to 
 
 ## CPU time of each testbench at tt
 
-One thread a run. The tt column of the sign-off run at commit c542613 (above), which ran alone, and
+The tt column is each run's wall time inside the sign-off run at commit c542613 (above), one ngspice
+thread a run, which is at least its CPU time (up to nine runs shared the eight cores at times), and
 `signoff sim` runs of 2026-12-22 timed with /usr/bin/time on a shared machine where noted.
 
 | Testbench | CPU at tt | Notes |
