@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl cosim packages layout layout-pictures test receive detector detector-full-lo signoff clean
+.PHONY: all build tables tables-check rtl cosim packages layout layout-pictures test receive detector detector-full-lo offset-tone signoff clean
 
 all: build test
 
@@ -58,3 +58,8 @@ detector: layout
 # outside CI. Its configuration holds the one testbench and the locked limits.
 detector-full-lo:
 	signoff sim records/full_lo.toml detector --corner tt
+
+# The whole circuit with the RF tone at LO plus 500 kHz takes several CPU-hours, so it is a recorded run
+# outside CI, like the full-LO decisions.
+offset-tone: layout cosim
+	signoff sim records/offset_tone.toml receive --corner tt

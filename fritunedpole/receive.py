@@ -33,6 +33,9 @@ TONE_COMMON_MODE = 0.7
 MID_SCALE = 32
 BANK_TOP = 63
 ALIGN_PERIODS = 24                # quiet run for the drivers' delay, 10 ns
+OFFSET_HZ = 500e3                 # RF tone at LO plus this, for the recorded offset-tone run
+OFFSET_SETTLE = 1.5e-6            # the complex pair's envelope decays with 0.32 us, so 1% is left
+OFFSET_RECORD_PERIODS = 1
 
 # CONTROLLER TIMING
 CLOCK_PERIOD = 250e-9
@@ -230,13 +233,18 @@ def square_side(capacitance, sides, references):
 
 
 def transient_deck(environment, code, phase_degrees, library, path="whole", side=None,
-                   periods=RECORD_PERIODS):
+                   periods=RECORD_PERIODS, offset_hz=0.0):
     """The record with the tone at phase_degrees, or with phase_degrees None the short quiet run that
     saves the switch gate for the tone's alignment. The path is the whole circuit, the calibration path
     with its banks, or the fixed path with a MIM square of the given side in place of each bank."""
     vdd, vdd_lo, common = common_lines(environment)
     tone_start = LO_ENABLE_AT + TONE_START_PERIODS * LO_PERIOD
     stop = tone_start + periods * LO_PERIOD
+    if offset_hz:
+        # The offset tone starts with the LO, because the servo's first 150 ns move the baseband far
+        # less than the baseband's own settling does.
+        tone_start = LO_ENABLE_AT
+        stop = tone_start + OFFSET_SETTLE + OFFSET_RECORD_PERIODS / offset_hz
     amplitude = RF_AMPLITUDE
     if phase_degrees is None:
         stop = LO_ENABLE_AT + ALIGN_PERIODS * LO_PERIOD
@@ -282,6 +290,8 @@ def transient_deck(environment, code, phase_degrees, library, path="whole", side
         gate = "v(xdut.gate_p)"
     if amplitude == 0.0:
         probes = gate
+    elif offset_hz:
+        probes = "v(xdut.if_p) v(xdut.if_n) v(bb_p) v(bb_n)"
     return "\n".join([
         f"receive at code {code}, tone phase {phase_degrees:.2f} degrees",
         common,
@@ -294,7 +304,7 @@ def transient_deck(environment, code, phase_degrees, library, path="whole", side
         f"vlo_en lo_en 0 pulse(0 {vdd_lo} 1n 100p 100p 1 2)",
         "",
         "* RF, LNA output as a 200 ohm rsil source at the same corner",
-        f"vrf rf_source 0 sin({VCM} {amplitude} {LO_HZ} {tone_start} 0 {phase_degrees:.4f})",
+        f"vrf rf_source 0 sin({VCM} {amplitude} {LO_HZ + offset_hz:.10g} {tone_start} 0 {phase_degrees:.4f})",
         "xrsource rf_source rf 0 rsil w=2u l=56.4u b=0",
         "",
         *circuit,
@@ -312,6 +322,27 @@ def transient_deck(environment, code, phase_degrees, library, path="whole", side
         ".endc",
         ".end",
         ""])
+
+
+def offset_tone_gain(folder, environment, library):
+    """Gain at OFFSET_HZ from a record with the RF tone at LO plus OFFSET_HZ, whole circuit at mid-scale.
+
+    The baseband is averaged over each LO period first, so that the LO ripple cannot alias into the
+    sine fit over the last whole period of the offset tone."""
+    run = Path(folder) / "offset_tone"
+    text = transient_deck(environment, MID_SCALE, 0.0, library, "whole", offset_hz=OFFSET_HZ)
+    run_deck(run, "offset", text, "transient done")
+    controller_check(run, "offset", MID_SCALE, float(environment["SIGNOFF_VDD_LO"]), "whole")
+    data = np.loadtxt(run / "step.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 5 or data.shape[0] < 1000:
+        raise BenchError(f"{run / 'step.txt'} holds no usable record")
+    start = LO_ENABLE_AT + OFFSET_SETTLE
+    keep = data[:, 0] >= start - 2 * LO_PERIOD
+    results = {}
+    for name, (plus, minus) in {"mixer": (1, 2), "baseband": (3, 4)}.items():
+        centres, means = period_means(data[keep, 0], data[keep, plus] - data[keep, minus])
+        results[name] = measure.tone_amplitude(centres, means, OFFSET_HZ, start=start) / RF_AMPLITUDE
+    return results
 
 
 def biquad_deck(environment):
@@ -483,6 +514,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--searched-code", action="store_true",
                         help="rejection at the code whose fitted pole lies nearest 1 MHz")
+    parser.add_argument("--offset-tone", action="store_true",
+                        help="whole circuit at mid-scale with the RF tone at LO plus 500 kHz, for the record")
     parser.add_argument("--path-pole", action="store_true",
                         help="untrimmed pole at mid-scale on the calibration path and its target code")
     arguments = parser.parse_args()
@@ -490,6 +523,12 @@ def main():
         environment = corner_environment()
         folder = Path(environment["SIGNOFF_DIR"]).resolve()
         library = None if arguments.searched_code else build_controller(folder / "controller")
+        if arguments.offset_tone:
+            gains = offset_tone_gain(folder, environment, library)
+            print(f"RF tone at LO plus {OFFSET_HZ / 1e3:.0f} kHz, {RF_AMPLITUDE * 1e3:.0f} mV peak at the source")
+            print(f"offset_mixer_gain_db = {20 * math.log10(gains['mixer']):.3f}")
+            print(f"offset_gain_db = {20 * math.log10(gains['baseband']):.3f}")
+            return 0
         if arguments.path_pole:
             gain, pole, phase = mixer_fit(MID_SCALE, folder, environment, "calibration", library=library)
             code = measure.target_code(pole, MID_SCALE)
