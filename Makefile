@@ -2,11 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl cosim packages layout layout-pictures test receive detector detector-full-lo offset-tone signoff clean
+.PHONY: all build tables tables-check rtl cosim model packages layout layout-pictures test receive detector detector-full-lo offset-tone signoff clean
 
 all: build test
 
-build: tables-check rtl cosim layout
+build: tables-check rtl cosim model layout
 
 tables:
 	$(PYTHON) tables/gmid.py --out tables
@@ -25,8 +25,15 @@ rtl:
 # The controller as a d_cosim library for the plain decks that run the whole circuit.
 cosim: build/cosim/controller_cosim.so
 
-build/cosim/controller_cosim.so: rtl/cal_controller.sv fritunedpole/detector.py
-	$(PYTHON) -c 'from pathlib import Path; from fritunedpole.detector import build_controller; build_controller(Path("build/cosim"))'
+build/cosim/controller_cosim.so: rtl/cal_controller.sv fritunedpole/controller.py
+	$(PYTHON) -c 'from pathlib import Path; from fritunedpole.controller import build_controller; build_controller(Path("build/cosim"))'
+
+# The Verilog-A model of the tuned pole, its detector and the biquad, for the model testbenches.
+model: build/model/fritunedpole.osdi
+
+build/model/fritunedpole.osdi: model/fritunedpole.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Python packages that the tests, the layout script and the benches import, so that every target below
 # runs on a fresh machine.

@@ -1,0 +1,210 @@
+"""The Verilog-A model of the tuned pole and its detector, joined to the controller through d_cosim."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from fritunedpole.bench import BenchError
+from fritunedpole.controller import LOGIC_INPUTS, LOGIC_OUTPUTS
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "fritunedpole.osdi"
+CONTROLLER = ROOT / "build" / "cosim" / "controller_cosim.so"
+
+VCM = 0.30
+TONE_HZ = 1e6
+TONE_COMMON_MODE = 0.70
+TONE_AMPLITUDE = 0.10             # peak on each line
+CLOCK_PERIOD = 250e-9
+FIRST_EDGE = 125e-9
+RESET_RELEASE = 20e-9
+CAL_EN_AT = 50e-9
+LOGIC_EDGE = 100e-12
+# With the controller's delay at 100 ps, equal to the latch's clock delay, the run collapsed to 30 ps
+# steps once the search had ended, so the model's logic answers after 1 ns.
+LOGIC_DELAY = 1e-9
+SEARCH_STOP = 100e-6              # the specification's bound on calibration time
+SEARCH_STEP = 5e-9
+MID_SCALE = 32
+TOP_CODE = 63
+
+
+# PARAMETERS
+
+def compression_fit(level_low, resistance_low, level_high, resistance_high):
+    """r0 and compression of R(v) = r0 (1 + compression v^2) through two levels (V) and their v/i (ohm)."""
+    values = (level_low, resistance_low, level_high, resistance_high)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("a level or resistance is not finite")
+    if resistance_low <= 0 or resistance_high <= 0:
+        raise BenchError("a resistance is not positive")
+    if abs(abs(level_high) - abs(level_low)) < 1e-4:
+        raise BenchError("the two levels are too close to fit a compression")
+    low, high = level_low ** 2, level_high ** 2
+    compression = (resistance_high - resistance_low) / (resistance_low * high - resistance_high * low)
+    r0 = resistance_low / (1.0 + compression * low)
+    return r0, compression
+
+
+def bank_capacitance(bank, code):
+    """C(code) of the model's bank law: the fixed part and each set bit's capacitance."""
+    if not 0 <= code <= TOP_CODE:
+        raise BenchError(f"code {code} outside the bank")
+    return bank["fixed"] + sum(bank["bits"][bit] for bit in range(6) if (code >> bit) & 1)
+
+
+def pole_hz(resistance, capacitance):
+    return 1.0 / (2.0 * math.pi * resistance * capacitance)
+
+
+def model_cards(parameters, vdd, vdd_lo):
+    """One .model card a block, from the block runs' parameters."""
+    mixer, replica, bank = parameters["mixer"], parameters["replica"], parameters["bank"]
+    injection, squarer = parameters["injection"], parameters["squarer"]
+    bits = " ".join(f"c{bit}={bank['bits'][bit]:.6e}" for bit in range(6))
+    return [
+        f".model mixer_side switch_resistance r0={mixer['r0']:.8g} compression={mixer['compression']:.8g}",
+        f".model replica_side switch_resistance r0={replica['r0']:.8g} "
+        f"compression={replica['compression']:.8g}",
+        f".model bank_side bank fixed={bank['fixed']:.6e} {bits} vlogic={vdd_lo}",
+        f".model inject_main injection gm={injection['gm_main']:.8g} vlogic={vdd_lo}",
+        f".model inject_replica injection gm={injection['gm_replica']:.8g} vlogic={vdd_lo}",
+        f".model tone_divider attenuator ratio={injection['attenuator']:.8g}",
+        ".model square squarer "
+        f"main0={squarer['phase0']['main']:.8g} replica0={squarer['phase0']['replica']:.8g} "
+        f"offset0={squarer['phase0']['offset']:.8g} main1={squarer['phase1']['main']:.8g} "
+        f"replica1={squarer['phase1']['replica']:.8g} offset1={squarer['phase1']['offset']:.8g} "
+        f"vlogic={vdd_lo}",
+        f".model integrate loop_filter capacitance={parameters['loop_filter']['capacitance']:.6e} "
+        f"reset_level={vdd / 2} vlogic={vdd_lo}",
+        f".model compare comparator_input offset={parameters['comparator']['offset']:.8g}",
+    ]
+
+
+# DECKS
+
+def spiceinit():
+    return "\n".join(["set num_threads=1", f"osdi {OSDI}", ""])
+
+
+def pole_lines():
+    return [
+        "* MIXER AT A QUIET RF PORT, BANKS AND REPLICA",
+        "nmix_p vcm if_p mixer_side",
+        "nmix_n vcm if_n mixer_side",
+        "nbank_p if_p code5 code4 code3 code2 code1 code0 bank_side",
+        "nbank_n if_n code5 code4 code3 code2 code1 code0 bank_side",
+        "nrep_p vcm rep_p replica_side",
+        "nrep_n vcm rep_n replica_side",
+    ]
+
+
+def search_deck(parameters, vdd, vdd_lo, library=CONTROLLER):
+    """The detector model and the controller through one search from cal_en to cal_done."""
+    phase = -360.0 * TONE_HZ * FIRST_EDGE
+    threshold = vdd_lo / 2
+    clock_high = CLOCK_PERIOD / 2 - LOGIC_EDGE
+    inputs = [name for name in LOGIC_INPUTS if name != "cmp_out"]
+    levels = {"rst_n": "rst_n", "clk": "clk", "cal_en": "cal_en", "bypass": "0", "test_code_en": "0"}
+    levels.update({f"test_code{bit}": "0" for bit in range(6)})
+    driven = ["code5", "code4", "code3", "code2", "code1", "code0", "det_en", "int_rst", "chop", "cal_done"]
+    return "\n".join([
+        "model of the tuned pole and its detector, one search",
+        *model_cards(parameters, vdd, vdd_lo),
+        "",
+        "* SUPPLY AND REFERENCE",
+        f"vvcm vcm 0 {VCM}",
+        "",
+        "* TONE, 1 MHz, crossing zero at the first clock edge",
+        f"vtone_p tone_p 0 sin({TONE_COMMON_MODE} {TONE_AMPLITUDE} {TONE_HZ} 0 0 {phase})",
+        f"vtone_n tone_n 0 sin({TONE_COMMON_MODE} {-TONE_AMPLITUDE} {TONE_HZ} 0 0 {phase})",
+        "",
+        *pole_lines(),
+        "",
+        "* DETECTOR",
+        "natt tone_p tone_n tone_att_p tone_att_n tone_divider",
+        "ninject_main tone_p tone_n if_p if_n det_en inject_main",
+        "ninject_replica tone_att_p tone_att_n rep_p rep_n det_en inject_replica",
+        "nsquare if_p if_n rep_p rep_n chop filter_p filter_n det_en square",
+        "nfilter filter_p filter_n int_rst integrate",
+        "ncompare filter_p filter_n compared compare",
+        "",
+        "* COMPARATOR LATCH, strobed by the controller",
+        ".model sign adc_bridge(in_low=0 in_high=0 rise_delay=10p fall_delay=10p)",
+        ".model latch d_dff(clk_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p)",
+        "asign [compared] [d_sign] sign",
+        "alatch d_sign d_strobe NULL NULL d_cmp_out d_cmp_out_bar latch",
+        "",
+        "* CONTROLLER STIMULI",
+        f"vclk clk 0 pulse(0 {vdd_lo} {FIRST_EDGE - LOGIC_EDGE / 2:.6g} {LOGIC_EDGE} {LOGIC_EDGE} "
+        f"{clock_high:.6g} {CLOCK_PERIOD:.6g})",
+        f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + LOGIC_EDGE:.6g} {vdd_lo})",
+        f"vcal_en cal_en 0 pwl(0 0 {CAL_EN_AT:.6g} 0 {CAL_EN_AT + LOGIC_EDGE:.6g} {vdd_lo})",
+        "",
+        "* CONTROLLER, Verilator through d_cosim",
+        f".model logic_in adc_bridge(in_low={threshold} in_high={threshold} rise_delay=10p fall_delay=10p)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd_lo} t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
+        f".model controller d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.6g}",
+        f"aread [{' '.join(levels[name] for name in inputs)}] [{' '.join(f'd_{name}' for name in inputs)}] logic_in",
+        f"alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOGIC_OUTPUTS)}] "
+        "controller",
+        f"adrive [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(driven)}] logic_out",
+        "",
+        ".control",
+        "set xtrtol=7",
+        "save " + " ".join(f"v({name})" for name in driven),
+        f"tran {SEARCH_STEP:.6g} {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
+        f"meas tran done_at when v(cal_done)={vdd_lo / 2} rise=1",
+        f"meas tran detector_on max v(det_en) from=0 to={SEARCH_STOP:.6g}",
+        *[f"meas tran final_code{bit} find v(code{bit}) at={SEARCH_STOP - 10e-9:.6g}" for bit in range(6)],
+        "echo search run done",
+        ".endc",
+        ".end",
+        ""])
+
+
+def read_values(log, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"{name} missing from the model run")
+        values[name] = float(match.group(1))
+    return values
+
+
+def run_model(folder, name, text, marker):
+    """One ngspice run of a model deck; its log, or BenchError with the first errors."""
+    for needed in (OSDI, CONTROLLER):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing: run make model cosim")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines() if line.lower().lstrip().startswith("error")]
+    if result.returncode != 0 or marker not in result.stdout or errors:
+        raise BenchError(f"{name} failed in {folder}: " + "; ".join(errors[:3] or [output[-300:]]))
+    return output
+
+
+def search(parameters, vdd, vdd_lo, folder):
+    """The code that the controller returns with the model's detector, and the time from cal_en to done."""
+    log = run_model(folder, "search", search_deck(parameters, vdd, vdd_lo), "search run done")
+    if not re.search(r"^\s*done_at\s*=", log, re.MULTILINE):
+        raise BenchError(f"cal_done never rose within {SEARCH_STOP * 1e6:.0f} us in {folder}")
+    names = ["done_at", "detector_on"] + [f"final_code{bit}" for bit in range(6)]
+    values = read_values(log, names)
+    if values["detector_on"] < vdd_lo / 2:
+        raise BenchError(f"the controller never enabled the detector in {folder}")
+    code = 0
+    for bit in range(6):
+        level = values[f"final_code{bit}"]
+        if 0.1 * vdd_lo < level < 0.9 * vdd_lo:
+            raise BenchError(f"code bit {bit} at {level:.3f} V at the end of the search")
+        code |= (level > vdd_lo / 2) << bit
+    return {"code": code, "done_us": (values["done_at"] - CAL_EN_AT) * 1e6}
