@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/fritunedpole.toml
 CORNER ?= tt
 
-.PHONY: all build tables tables-check rtl cosim packages layout layout-pictures test receive detector detector-full-lo offset-tone signoff clean
+.PHONY: all build tables tables-check rtl cosim packages layout layout-pictures test receive detector detector-full-lo offset-tone logic reset flow signoff clean
 
 all: build test
 
@@ -44,6 +44,17 @@ test: packages
 
 receive: layout
 	signoff sim $(CONFIG) receive --corner $(CORNER)
+
+# The controller's own testbench and reset test in Icarus Verilog, and the stock OpenROAD flow with
+# its slack at the slow and fast corners. None of them depends on an analog corner.
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 signoff: layout cosim
 	signoff run $(CONFIG)

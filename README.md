@@ -63,9 +63,21 @@ combined corner 0.961, 0.805 and 1.082 MHz. Over the four process and temperatur
 0.52 to 1.49 MHz, and the bank reaches both ends with about a code to spare (doc/runs.md).
 
 The four drawn cells pass DRC and LVS, except that the bank exceeds the kit's recommended MIM area on a
-chip (MIM.gR), which the specification's 2 x 540 pF cannot meet. The calibration model, the controller's
-own testbenches and flow, the transient at LO plus 500 kHz and the datasheet are not built yet, so the rows
-on the calibrated pole, calibration time, IIP3, model agreement, logic and slack are open.
+chip (MIM.gR), which the specification's 2 x 540 pF cannot meet. The calibration model, the transient at LO plus
+500 kHz and the datasheet are not built yet, so the rows on the calibrated pole, calibration time, IIP3
+and model agreement are open.
+
+The controller has its own testbench and reset test in Icarus Verilog and goes through the stock
+OpenROAD flow. Their rows were met in `signoff sim` runs after the sign-off run above (doc/runs.md,
+calibration controller):
+
+| Figure | Limit | Result |
+|---|---|---|
+| Failed checks of the controller's testbench | none | 0 |
+| Outputs unknown after reset | none | 0 |
+| Routing and antenna violations after the flow | none | 0 |
+| Worst setup or hold slack at slow, 5% derate | at least 0 ns | 0.342 ns (hold) |
+| Worst setup or hold slack at fast, 5% derate | at least 0 ns | 0.112 ns (hold) |
 
 ## Tools
 
@@ -75,8 +87,8 @@ run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OP
 item on the pending list (signoff/pending).
 
 Other tools: ngspice with the IHP SG13G2 PDK under PDK_ROOT, KLayout, Magic and Netgen (through
-signoff), Verilator and Icarus Verilog, and Python 3 with the packages in requirements.txt (gdstk draws
-the core).
+signoff), Verilator and Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, and Python 3 with the
+packages in requirements.txt (gdstk draws the core).
 
 ## Use
 
@@ -90,8 +102,9 @@ Run the tests:
 
 Both install the Python packages first, and `make receive` draws the core, whose extracted netlists the
 bench simulates. `make tables` rebuilds the sizing tables, `make layout` writes the core's GDS under
-build/layout, `make cosim` builds the controller for the plain decks, `make signoff` runs the whole
-sign-off, and `.ci/run` does what CI does. `make detector-full-lo` runs the detector's decision pair
+build/layout, `make cosim` builds the controller for the plain decks, `make logic` and `make reset`
+run the controller's testbench and reset test, `make flow` takes it through OpenROAD (about a
+minute and a half), `make signoff` runs the whole sign-off, and `.ci/run` does what CI does. `make detector-full-lo` runs the detector's decision pair
 with the LO running, which takes several CPU-hours a decision and is recorded in doc/runs.md, never run in
 CI. records/crossings.toml holds the corners beyond the sign-off corners, run by hand with `signoff sim`.
 
@@ -103,7 +116,8 @@ CI. records/crossings.toml holds the corners beyond the sign-off corners, run by
 | layout/ | the gdstk script that draws mixer_core, replica, attenuator and cap_bank, and its plot script |
 | benches/ | plain ngspice testbenches |
 | fritunedpole/ | measurement code and the command benches (receive, detector) |
-| rtl/ | the calibration controller |
+| rtl/ | the calibration controller, and its Icarus testbenches (bench/) |
+| flow/ | the controller's OpenROAD flow configuration, SDC and timing scripts |
 | tables/ | gm/ID, switch and delay tables and the scripts that generate them |
 | signoff/ | the sign-off configurations (the whole circuit and one for each drawn cell), the locked limits and the pending list |
 | records/ | configurations of the runs recorded outside CI (crossings, full-LO decisions) |

@@ -341,6 +341,31 @@ thread a run, which is at least its CPU time (up to nine runs shared the eight c
 | noise | 4 s | .noise on the replica path and biquad |
 | drawn cells | 10 to 30 s each | DRC, LVS, extraction and one short testbench |
 
+## Calibration controller
+
+The controller was run in `signoff sim` at tt on 2026-12-23, each bench alone, and the RTL is the one that
+the detector testbench runs through d_cosim. Its review against the plan's sequencing found no fault to
+mend.
+
+| Testbench | Figures | CPU |
+|---|---|---|
+| logic | failures = 0, cal_done 21.615 us after cal_en | 1.3 s |
+| reset | unknown_outputs = 0 | 1.2 s |
+| flow | violations = 0 (routing and antenna), slack 0.342 ns at slow and 0.112 ns at fast | 1.9 min |
+
+The testbench runs 147 searches: every integer target from -4 to 65, the half codes between them,
+targets a thousandth of a code either side of the bank's ends, and a few further out. Each must end on
+the whole part of its target, clamped to 0 to 63, and every bit of the search sees both comparator
+answers. The detector model
+answers "mixer larger" at exact balance too, so that an integer target is the code that the search must
+give. The testbench also checks bypass, the test code and four single trials at it, and the sequence of
+every trial (det_en, int_rst, chop and strobe, and the code held through the integration). With the
+planted SAR fault applied to a copy, it counted 359 failed checks.
+
+Both worst slacks are hold slacks of inputs, which the flow repaired with delay cells. Setup slack is
+148 ns at slow against the 250 ns period. The flow's detailed router ended with no violation after four
+iterations, and check_antennas found none in the final layout.
+
 ## Full-LO detector record
 
 `make detector-full-lo` runs the decision pair at target -2 and +2 with the LO, the servo and the mixer
