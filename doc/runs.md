@@ -349,9 +349,9 @@ mend.
 
 | Testbench | Figures | CPU |
 |---|---|---|
-| logic | failures = 0, cal_done 21.615 us after cal_en | 1.3 s |
-| reset | unknown_outputs = 0 | 1.2 s |
-| flow | violations = 0 (routing and antenna), slack 0.342 ns at slow and 0.112 ns at fast | 1.9 min |
+| logic | failures = 0, cal_done 21.615 us after cal_en | 1.6 s |
+| reset | unknown_outputs = 0 | 1.5 s |
+| flow | violations = 0 (routing and antenna), slack 0.342 ns at slow and 0.112 ns at fast | 1.7 min |
 
 The testbench runs 147 searches: every integer target from -4 to 65, the half codes between them,
 targets a thousandth of a code either side of the bank's ends, and a few further out. Each must end on
@@ -360,7 +360,8 @@ answers. The detector model
 answers "mixer larger" at exact balance too, so that an integer target is the code that the search must
 give. The testbench also checks bypass, the test code and four single trials at it, and the sequence of
 every trial (det_en, int_rst, chop and strobe, and the code held through the integration). With the
-planted SAR fault applied to a copy, it counted 359 failed checks.
+planted SAR fault applied to a clone, it counted 361 failed checks, and all 147 searches ended on a
+wrong code.
 
 Both worst slacks are hold slacks of inputs, which the flow repaired with delay cells. Setup slack is
 148 ns at slow against the 250 ns period. The flow's detailed router ended with no violation after four
