@@ -356,9 +356,8 @@ mend.
 The testbench runs 147 searches: every integer target from -4 to 65, the half codes between them,
 targets a thousandth of a code either side of the bank's ends, and a few further out. Each must end on
 the whole part of its target, clamped to 0 to 63, and every bit of the search sees both comparator
-answers. The detector model
-answers "mixer larger" at exact balance too, so that an integer target is the code that the search must
-give. The testbench also checks bypass, the test code and four single trials at it, and the sequence of
+answers. The detector model answers "mixer larger" at exact balance too, so that an integer target is
+the code that the search must give. The testbench also checks bypass, the test code and four single trials at it, and the sequence of
 every trial (det_en, int_rst, chop and strobe, and the code held through the integration). With the
 planted SAR fault applied to a clone, it counted 361 failed checks, and all 147 searches ended on a
 wrong code.
