@@ -24,13 +24,20 @@ def settled_deck(environment):
         ""])
 
 
+# Window means of the differential voltage at each level, whose halves are the levels on each side.
+LEVELS = {"mixer_level": "vmix", "mixer_tone_level": "vmix_tone", "replica_level": "vrep",
+          "replica_tone_level": "vrep_tone"}
+
+
 def read_figures(log):
     values = {}
-    for name in FIGURES:
+    for name in FIGURES + list(LEVELS.values()):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
         if not match:
             raise BenchError(f"{name} missing from the settled-servo run")
         values[name] = float(match.group(1))
+    for level, mean in LEVELS.items():
+        values[level] = values.pop(mean) / 2
     return values
 
 
