@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from fritunedpole.bench import BenchError
 from fritunedpole.controller import LOGIC_INPUTS, LOGIC_OUTPUTS
 
@@ -208,3 +210,106 @@ def search(parameters, vdd, vdd_lo, folder):
             raise BenchError(f"code bit {bit} at {level:.3f} V at the end of the search")
         code |= (level > vdd_lo / 2) << bit
     return {"code": code, "done_us": (values["done_at"] - CAL_EN_AT) * 1e6}
+
+
+# RECEIVE PATH
+
+def conversion_gain(parameters):
+    """Differential gain from the RF source's open-circuit voltage to the held mixer nodes, for a tone
+    aligned to the conduction window. Each output conducts a fraction d of the LO period and holds the
+    mean of the RF over its window, sin(pi d) / (pi d) of the peak, and since a held-on switch conducts
+    the whole period, d = 0.5 * r0(replica) / r0(mixer)."""
+    duty = 0.5 * parameters["replica"]["r0"] / parameters["mixer"]["r0"]
+    if not 0 < duty <= 1:
+        raise BenchError(f"conduction window {duty:.3f} of the LO period is not possible")
+    return 2.0 * math.sin(math.pi * duty) / (math.pi * duty)
+
+
+def code_sources(code, vdd_lo):
+    return [f"vcode{bit} code{bit} 0 {vdd_lo if (code >> bit) & 1 else 0}" for bit in range(6)]
+
+
+def receive_lines(parameters):
+    """Mixer at the source nodes, banks and the biquad with its ADC load."""
+    biquad = parameters["biquad"]
+    return [
+        f".model channel biquad gain={biquad['gain']:.8g} f0={biquad['f0']:.8g} q={biquad['q']:.8g} "
+        f"g1={biquad['g1']:.8g} g3={biquad['g3']:.8g}",
+        "nmix_p src_p if_p mixer_side",
+        "nmix_n src_n if_n mixer_side",
+        "nbank_p if_p code5 code4 code3 code2 code1 code0 bank_side",
+        "nbank_n if_n code5 code4 code3 code2 code1 code0 bank_side",
+        "nbiquad if_p if_n bb_p bb_n vcm channel",
+    ]
+
+
+def ac_deck(parameters, vdd, vdd_lo, code):
+    """The model's baseband response at a fixed code to the RF source's open-circuit voltage."""
+    gain = conversion_gain(parameters)
+    return "\n".join([
+        f"model baseband response at code {code}",
+        *model_cards(parameters, vdd, vdd_lo),
+        f"vvcm vcm 0 {VCM}",
+        *code_sources(code, vdd_lo),
+        "* RF at the LO frequency, as the baseband voltage that the mixer holds",
+        f"esrc_p src_p vcm rf 0 {gain / 2:.8g}",
+        f"esrc_n src_n vcm rf 0 {-gain / 2:.8g}",
+        "vrf rf 0 dc 0 ac 1",
+        *receive_lines(parameters),
+        ".control",
+        "ac dec 100 1k 100Meg",
+        "let response = v(bb_p) - v(bb_n)",
+        "set wr_singlescale",
+        "wrdata response.txt response",
+        "echo ac run done",
+        ".endc",
+        ".end",
+        ""])
+
+
+def two_tone_deck(parameters, vdd, vdd_lo, code, amplitude, tones, stop, step):
+    """Two RF tones of equal peak open-circuit amplitude at offsets from the LO, as baseband tones."""
+    gain = conversion_gain(parameters)
+    waveform = " + ".join(f"cos({2 * math.pi * tone:.10g} * time)" for tone in tones)
+    return "\n".join([
+        f"model two-tone test at code {code}",
+        *model_cards(parameters, vdd, vdd_lo),
+        f"vvcm vcm 0 {VCM}",
+        *code_sources(code, vdd_lo),
+        "* RF tones above the LO, as the baseband voltage that the mixer holds",
+        f"bsrc_p src_p 0 v = {VCM} + {gain * amplitude / 2:.8g} * ({waveform})",
+        f"bsrc_n src_n 0 v = {VCM} - {gain * amplitude / 2:.8g} * ({waveform})",
+        *receive_lines(parameters),
+        ".control",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "let output = v(bb_p) - v(bb_n)",
+        "set wr_singlescale",
+        "wrdata output.txt output",
+        "echo two-tone run done",
+        ".endc",
+        ".end",
+        ""])
+
+
+def read_wrdata(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path} unreadable: {error}") from error
+    if data.shape[1] != columns or data.shape[0] < 8:
+        raise BenchError(f"{path} holds {data.shape} values, not {columns} columns")
+    return data
+
+
+def baseband_response(parameters, vdd, vdd_lo, code, folder):
+    """Frequency and complex response of the model's whole path at a fixed code."""
+    run_model(folder, "response", ac_deck(parameters, vdd, vdd_lo, code), "ac run done")
+    data = read_wrdata(Path(folder) / "response.txt", 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def two_tone_output(parameters, vdd, vdd_lo, code, amplitude, tones, stop, step, folder):
+    run_model(folder, "two_tone", two_tone_deck(parameters, vdd, vdd_lo, code, amplitude, tones, stop, step),
+              "two-tone run done")
+    data = read_wrdata(Path(folder) / "output.txt", 2)
+    return data[:, 0], data[:, 1]
