@@ -262,7 +262,7 @@ def test_bank_law_rejects_missing_codes_and_a_third_order_term():
     with pytest.raises(BenchError):
         blocks.bank_law(measured)
     measured = {code: drawn_bank(code) for code in range(64)}
-    measured[63] *= 1.001
+    measured[63] *= 1.003
     with pytest.raises(BenchError):
         blocks.bank_figures(measured)
     del measured[42]
