@@ -63,6 +63,7 @@ def calibrate(environment, folder):
         "pole_mhz": model.pole_hz(r0, codes[found["code"]]) / 1e6,
         "untrimmed_pole_mhz": model.pole_hz(r0, codes[MID_SCALE]) / 1e6,
         "untrimmed_code": untrimmed_code(parameters),
+        "trials": found["trials"],
         "parameters": parameters,
         "reff": reff,
     }
@@ -79,6 +80,16 @@ def report(result):
     print(f"done_us = {result['done_us']:.3f}")
     print(f"untrimmed_pole_mhz = {result['untrimmed_pole_mhz']:.4f}")
     print(f"untrimmed_code = {result['untrimmed_code']:.2f}")
+    for index, (time, code) in enumerate(result["trials"], start=1):
+        print(f"trial{index}_us = {time:.3f}")
+        print(f"trial{index}_code = {code}")
+    biquad, bank = parameters["biquad"], parameters["bank"]
+    print(f"bank_code0_pf = {bank['codes'][0] * 1e12:.3f}")
+    print(f"bank_code63_pf = {bank['codes'][model.TOP_CODE] * 1e12:.3f}")
+    print(f"biquad_gain = {biquad['gain']:.4f}")
+    print(f"biquad_f0_mhz = {biquad['f0'] / 1e6:.4f}")
+    print(f"biquad_q = {biquad['q']:.4f}")
+    print(f"conversion_gain = {model.conversion_gain(parameters):.4f}")
     for name in ("reff_error_pct", "reff_tone_error_pct", "reff_incremental_error_pct", "settle_ns"):
         print(f"{name} = {reff[name]:.4f}")
 

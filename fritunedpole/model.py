@@ -160,6 +160,10 @@ def search_deck(parameters, vdd, vdd_lo, library=CONTROLLER):
         f"meas tran done_at when v(cal_done)={vdd_lo / 2} rise=1",
         f"meas tran detector_on max v(det_en) from=0 to={SEARCH_STOP:.6g}",
         *[f"meas tran final_code{bit} find v(code{bit}) at={SEARCH_STOP - 10e-9:.6g}" for bit in range(6)],
+        # each bit's trial code as its integration starts, when int_rst falls
+        *[f"meas tran trial{trial}_at when v(int_rst)={vdd_lo / 2} fall={trial}" for trial in range(1, 7)],
+        *[f"meas tran trial{trial}_code{bit} find v(code{bit}) when v(int_rst)={vdd_lo / 2} fall={trial}"
+          for trial in range(1, 7) for bit in range(6)],
         "echo search run done",
         ".endc",
         ".end",
@@ -203,13 +207,23 @@ def search(parameters, vdd, vdd_lo, folder):
     values = read_values(log, names)
     if values["detector_on"] < vdd_lo / 2:
         raise BenchError(f"the controller never enabled the detector in {folder}")
+    trials = []
+    for trial in range(1, 7):
+        found = read_values(log, [f"trial{trial}_at"] + [f"trial{trial}_code{bit}" for bit in range(6)])
+        trials.append(((found[f"trial{trial}_at"] - CAL_EN_AT) * 1e6,
+                       logic_code([found[f"trial{trial}_code{bit}"] for bit in range(6)], vdd_lo)))
+    code = logic_code([values[f"final_code{bit}"] for bit in range(6)], vdd_lo)
+    return {"code": code, "done_us": (values["done_at"] - CAL_EN_AT) * 1e6, "trials": trials}
+
+
+def logic_code(levels, vdd_lo):
+    """The code from its bits' levels, least significant first; a level between the rails fails."""
     code = 0
-    for bit in range(6):
-        level = values[f"final_code{bit}"]
+    for bit, level in enumerate(levels):
         if 0.1 * vdd_lo < level < 0.9 * vdd_lo:
-            raise BenchError(f"code bit {bit} at {level:.3f} V at the end of the search")
+            raise BenchError(f"code bit {bit} at {level:.3f} V, between the rails")
         code |= (level > vdd_lo / 2) << bit
-    return {"code": code, "done_us": (values["done_at"] - CAL_EN_AT) * 1e6}
+    return code
 
 
 # RECEIVE PATH
