@@ -18,12 +18,15 @@ def model_parameters(environment, folder):
     folder = Path(folder)
     reff = settled.settled_reff(environment, folder)
     figures = blocks.all_blocks(environment, folder / "blocks")
-    mixer = model.compression_fit(reff["mixer_level"], reff["reff_mixer"],
-                                  reff["mixer_tone_level"], reff["reff_tone_mixer"])
+    # The switching mixer carries an offset current wherever its drivers mismatch, which two levels
+    # cannot tell from compression, so it takes its resistance between the levels and that offset. The
+    # held-on replica has no offset current and keeps its compression, which is larger.
+    mixer = model.offset_fit(2 * reff["mixer_level"], reff["mixer_current"],
+                             2 * reff["mixer_tone_level"], reff["mixer_tone_current"])
     replica = model.compression_fit(reff["replica_level"], reff["reff_replica"],
                                     reff["replica_tone_level"], reff["reff_tone_replica"])
     parameters = {
-        "mixer": {"r0": mixer[0], "compression": mixer[1]},
+        "mixer": {"r0": mixer[0], "compression": 0.0, "offset": mixer[1]},
         "replica": {"r0": replica[0], "compression": replica[1]},
         "bank": figures["bank"],
         "injection": figures["injection"],
@@ -71,7 +74,8 @@ def calibrate(environment, folder):
 
 def report(result):
     parameters, reff = result["parameters"], result["reff"]
-    print(f"mixer: r0 {parameters['mixer']['r0']:.3f} ohm, compression {parameters['mixer']['compression']:.4g} /V2")
+    print(f"mixer: r0 {parameters['mixer']['r0']:.3f} ohm between the levels, "
+          f"offset current {parameters['mixer']['offset'] * 1e6:.3f} uA differential")
     print(f"replica: r0 {parameters['replica']['r0']:.3f} ohm, "
           f"compression {parameters['replica']['compression']:.4g} /V2")
     print(f"search returned code {result['code']}, bank there {parameters['bank']['codes'][result['code']] * 1e12:.2f} pF")

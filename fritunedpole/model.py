@@ -30,6 +30,8 @@ SEARCH_STOP = 100e-6              # the specification's bound on calibration tim
 SEARCH_STEP = 5e-9
 MID_SCALE = 32
 TOP_CODE = 63
+# The squarer's 3.9 pF coupling capacitors and 150 kohm rhigh leakers, as drawn in its netlist.
+SQUARER_COUPLING_HZ = 1.0 / (2.0 * math.pi * 150e3 * 3.9e-12)
 
 
 # PARAMETERS
@@ -49,6 +51,19 @@ def compression_fit(level_low, resistance_low, level_high, resistance_high):
     return r0, compression
 
 
+def offset_fit(level_low, current_low, level_high, current_high):
+    """r0 and offset current of i = v / r0 + offset through two levels (V) and their currents (A)."""
+    values = (level_low, current_low, level_high, current_high)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("a level or current is not finite")
+    if abs(level_high - level_low) < 1e-4 or current_high == current_low:
+        raise BenchError("the two levels are too close to fit a resistance")
+    r0 = (level_high - level_low) / (current_high - current_low)
+    if r0 <= 0:
+        raise BenchError(f"the incremental resistance {r0:.4g} ohm is not positive")
+    return r0, current_low - level_low / r0
+
+
 def bank_capacitance(bank, code):
     """C(code) of the model's bank law: the fixed part and each set bit's capacitance."""
     if not 0 <= code <= TOP_CODE:
@@ -65,10 +80,12 @@ def model_cards(parameters, vdd, vdd_lo):
     mixer, replica, bank = parameters["mixer"], parameters["replica"], parameters["bank"]
     injection, squarer = parameters["injection"], parameters["squarer"]
     bits = " ".join(f"c{bit}={bank['bits'][bit]:.6e}" for bit in range(6))
+    # the offset current is a differential one, half of it on each side
     return [
-        f".model mixer_side switch_resistance r0={mixer['r0']:.8g} compression={mixer['compression']:.8g}",
+        *[f".model mixer_{side} switch_resistance r0={mixer['r0']:.8g} compression={mixer['compression']:.8g} "
+          f"offset={sign * mixer['offset'] / 2:.8g}" for side, sign in (("p", 1), ("n", -1))],
         f".model replica_side switch_resistance r0={replica['r0']:.8g} "
-        f"compression={replica['compression']:.8g}",
+        f"compression={replica['compression']:.8g} offset=0",
         f".model bank_side bank fixed={bank['fixed']:.6e} {bits} vlogic={vdd_lo}",
         f".model inject_main injection gm={injection['gm_main']:.8g} vlogic={vdd_lo}",
         f".model inject_replica injection gm={injection['gm_replica']:.8g} vlogic={vdd_lo}",
@@ -77,7 +94,7 @@ def model_cards(parameters, vdd, vdd_lo):
         f"main0={squarer['phase0']['main']:.8g} replica0={squarer['phase0']['replica']:.8g} "
         f"offset0={squarer['phase0']['offset']:.8g} main1={squarer['phase1']['main']:.8g} "
         f"replica1={squarer['phase1']['replica']:.8g} offset1={squarer['phase1']['offset']:.8g} "
-        f"vlogic={vdd_lo}",
+        f"coupling_hz={SQUARER_COUPLING_HZ:.6g} vlogic={vdd_lo}",
         f".model integrate loop_filter capacitance={parameters['loop_filter']['capacitance']:.6e} "
         f"reset_level={vdd / 2} vlogic={vdd_lo}",
         f".model compare comparator_input offset={parameters['comparator']['offset']:.8g}",
@@ -93,8 +110,8 @@ def spiceinit():
 def pole_lines():
     return [
         "* MIXER AT A QUIET RF PORT, BANKS AND REPLICA",
-        "nmix_p vcm if_p mixer_side",
-        "nmix_n vcm if_n mixer_side",
+        "nmix_p vcm if_p mixer_p",
+        "nmix_n vcm if_n mixer_n",
         "nbank_p if_p code5 code4 code3 code2 code1 code0 bank_side",
         "nbank_n if_n code5 code4 code3 code2 code1 code0 bank_side",
         "nrep_p vcm rep_p replica_side",
@@ -249,8 +266,8 @@ def receive_lines(parameters):
     return [
         f".model channel biquad gain={biquad['gain']:.8g} f0={biquad['f0']:.8g} q={biquad['q']:.8g} "
         f"g1={biquad['g1']:.8g} g3={biquad['g3']:.8g}",
-        "nmix_p src_p if_p mixer_side",
-        "nmix_n src_n if_n mixer_side",
+        "nmix_p src_p if_p mixer_p",
+        "nmix_n src_n if_n mixer_n",
         "nbank_p if_p code5 code4 code3 code2 code1 code0 bank_side",
         "nbank_n if_n code5 code4 code3 code2 code1 code0 bank_side",
         "nbiquad if_p if_n bb_p bb_n vcm channel",

@@ -27,17 +27,21 @@ def settled_deck(environment):
 # Window means of the differential voltage at each level, whose halves are the levels on each side.
 LEVELS = {"mixer_level": "vmix", "mixer_tone_level": "vmix_tone", "replica_level": "vrep",
           "replica_tone_level": "vrep_tone"}
+# Window means of the differential current into the mixer at each level.
+CURRENTS = {"mixer_current": "imix", "mixer_tone_current": "imix_tone"}
 
 
 def read_figures(log):
     values = {}
-    for name in FIGURES + list(LEVELS.values()):
+    for name in FIGURES + list(LEVELS.values()) + list(CURRENTS.values()):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
         if not match:
             raise BenchError(f"{name} missing from the settled-servo run")
         values[name] = float(match.group(1))
     for level, mean in LEVELS.items():
         values[level] = values.pop(mean) / 2
+    for current, mean in CURRENTS.items():
+        values[current] = values.pop(mean)
     return values
 
 

@@ -9,15 +9,16 @@
 
 // MIXER
 // Source and switch resistance seen at one mixer output: Reff(v) = r0 (1 + compression v^2), where v is
-// the voltage across it. The testbench that sets r0 and compression holds the output at a level v from
-// the source and reads v / i, which this law returns exactly.
+// the voltage across it, and an offset current drawn from the output at zero voltage. The testbench that
+// sets them holds the output at a level v from the source and reads v and i, which this law returns.
 module switch_resistance(src, out);
   inout src, out;
   electrical src, out;
   parameter real r0 = 500.0 from (0:inf);
   parameter real compression = 0.0;
+  parameter real offset = 0.0;
   analog begin
-    I(src, out) <+ V(src, out) / (r0 * (1.0 + compression * V(src, out) * V(src, out)));
+    I(src, out) <+ V(src, out) / (r0 * (1.0 + compression * V(src, out) * V(src, out))) - offset;
   end
 endmodule
 
@@ -69,22 +70,31 @@ endmodule
 
 // SQUARER
 // Mean differential output current main Am^2 - replica Ar^2 + offset in each chopper phase, for tones
-// of peak amplitude Am and Ar. The mean of v^2 over a sine is half its peak squared, hence the 2.
+// of peak amplitude Am and Ar. The mean of v^2 over a sine is half its peak squared, hence the 2. The
+// inputs are AC coupled, as the cells' coupling capacitors and leakers are, so a DC offset of a node
+// (the mixer's offset current through its resistance) never reaches the square law.
 module squarer(main_p, main_n, rep_p, rep_n, chop, out_p, out_n, en);
   input main_p, main_n, rep_p, rep_n, chop, en;
   inout out_p, out_n;
   electrical main_p, main_n, rep_p, rep_n, chop, out_p, out_n, en;
+  electrical main_dc, rep_dc;
   parameter real main0 = 1e-3, replica0 = 1e-3, offset0 = 0.0;
   parameter real main1 = 1e-3, replica1 = 1e-3, offset1 = 0.0;
+  parameter real coupling_hz = 272e3 from (0:inf);
   parameter real vlogic = 1.2 from (0:inf);
-  real phase, gain_main, gain_replica, offset, current;
+  real tau, phase, gain_main, gain_replica, offset, main_ac, rep_ac, current;
   analog begin
+    tau = 1.0 / (2.0 * `M_PI * coupling_hz);
+    I(main_dc) <+ V(main_dc) - V(main_p, main_n) + tau * ddt(V(main_dc));
+    I(rep_dc) <+ V(rep_dc) - V(rep_p, rep_n) + tau * ddt(V(rep_dc));
+    main_ac = V(main_p, main_n) - V(main_dc);
+    rep_ac = V(rep_p, rep_n) - V(rep_dc);
     phase = `LEVEL(V(chop), vlogic);
     gain_main = (1.0 - phase) * main0 + phase * main1;
     gain_replica = (1.0 - phase) * replica0 + phase * replica1;
     offset = (1.0 - phase) * offset0 + phase * offset1;
-    current = (2.0 * gain_main * V(main_p, main_n) * V(main_p, main_n)
-             - 2.0 * gain_replica * V(rep_p, rep_n) * V(rep_p, rep_n) + offset) * `LEVEL(V(en), vlogic);
+    current = (2.0 * gain_main * main_ac * main_ac - 2.0 * gain_replica * rep_ac * rep_ac + offset)
+              * `LEVEL(V(en), vlogic);
     I(out_p) <+ -0.5 * current;
     I(out_n) <+ 0.5 * current;
   end

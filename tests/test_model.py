@@ -29,6 +29,21 @@ def test_compression_fit_refuses_a_bad_pair(values):
         model.compression_fit(*values)
 
 
+def test_offset_fit_separates_the_offset_current_from_the_resistance():
+    r0, offset = 480.0, 3e-6
+    fitted = model.offset_fit(0.024, 0.024 / r0 + offset, 0.1, 0.1 / r0 + offset)
+    assert fitted == pytest.approx((r0, offset), rel=1e-9)
+    fitted = model.offset_fit(0.1, 0.1 / r0 - offset, 0.024, 0.024 / r0 - offset)
+    assert fitted == pytest.approx((r0, -offset), rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(0.024, 5e-5, 0.024, 6e-5), (0.024, 5e-5, 0.1, 1e-5),
+                                    (0.024, float("inf"), 0.1, 2e-4)])
+def test_offset_fit_refuses_a_bad_pair(values):
+    with pytest.raises(BenchError):
+        model.offset_fit(*values)
+
+
 # BANK AND POLE
 
 def test_bank_capacitance_adds_the_set_bits():
@@ -104,7 +119,7 @@ def settled_log(**changes):
     values = {"reff_mixer": 500.0, "reff_replica": 499.0, "reff_tone_mixer": 502.0, "reff_tone_replica": 505.0,
               "tone_level_mv": 50.1, "reff_error_pct": 0.2, "reff_tone_error_pct": -0.6,
               "reff_incremental_error_pct": -1.0, "settle_ns": 73.0, "vmix": 0.0238, "vmix_tone": 0.1002,
-              "vrep": 0.0240, "vrep_tone": 0.1001}
+              "vrep": 0.0240, "vrep_tone": 0.1001, "imix": 4.76e-5, "imix_tone": 2.0e-4}
     values.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None)
 
@@ -115,6 +130,7 @@ def test_settled_record_gives_each_side_half_the_differential_level():
     assert figures["mixer_level"] == pytest.approx(0.0119)
     assert figures["replica_tone_level"] == pytest.approx(0.05005)
     assert figures["reff_tone_replica"] == 505.0
+    assert figures["mixer_tone_current"] == pytest.approx(2.0e-4)
 
 
 def test_settled_record_without_a_level_fails():
