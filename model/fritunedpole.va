@@ -11,6 +11,8 @@
 // Source and switch resistance seen at one mixer output: Reff(v) = r0 (1 + compression v^2), where v is
 // the voltage across it, and an offset current drawn from the output at zero voltage. The testbench that
 // sets them holds the output at a level v from the source and reads v and i, which this law returns.
+// The law's factor is kept above a half, so that a fitted negative compression cannot take the
+// resistance to zero under a large tone.
 module switch_resistance(src, out);
   inout src, out;
   electrical src, out;
@@ -18,7 +20,7 @@ module switch_resistance(src, out);
   parameter real compression = 0.0;
   parameter real offset = 0.0;
   analog begin
-    I(src, out) <+ V(src, out) / (r0 * (1.0 + compression * V(src, out) * V(src, out))) - offset;
+    I(src, out) <+ V(src, out) / (r0 * max(1.0 + compression * V(src, out) * V(src, out), 0.5)) - offset;
   end
 endmodule
 
