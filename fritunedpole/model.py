@@ -23,8 +23,6 @@ FIRST_EDGE = 125e-9
 RESET_RELEASE = 20e-9
 CAL_EN_AT = 50e-9
 LOGIC_EDGE = 100e-12
-# With the controller's delay at 100 ps, equal to the latch's clock delay, the run collapsed to 30 ps
-# steps once the search had ended, so the model's logic answers after 1 ns.
 LOGIC_DELAY = 1e-9
 SEARCH_STOP = 100e-6              # the specification's bound on calibration time
 SEARCH_STEP = 5e-9
@@ -173,10 +171,13 @@ def search_deck(parameters, vdd, vdd_lo, library=CONTROLLER):
         ".control",
         "set xtrtol=7",
         "save " + " ".join(f"v({name})" for name in driven),
+        # Some microseconds after a search had ended, with the logic idle, the runs collapsed to steps of
+        # tens of ps, so each run stops once cal_done is high.
+        f"stop when v(cal_done) > {0.95 * vdd_lo}",
         f"tran {SEARCH_STEP:.6g} {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
         f"meas tran done_at when v(cal_done)={vdd_lo / 2} rise=1",
-        f"meas tran detector_on max v(det_en) from=0 to={SEARCH_STOP:.6g}",
-        *[f"meas tran final_code{bit} find v(code{bit}) at={SEARCH_STOP - 10e-9:.6g}" for bit in range(6)],
+        "meas tran detector_on max v(det_en)",
+        *[f"meas tran final_code{bit} find v(code{bit}) when v(cal_done)={vdd_lo / 2} rise=1" for bit in range(6)],
         # each bit's trial code as its integration starts, when int_rst falls
         *[f"meas tran trial{trial}_at when v(int_rst)={vdd_lo / 2} fall={trial}" for trial in range(1, 7)],
         *[f"meas tran trial{trial}_code{bit} find v(code{bit}) when v(int_rst)={vdd_lo / 2} fall={trial}"
