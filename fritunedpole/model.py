@@ -167,17 +167,20 @@ def search_deck(parameters, vdd, vdd_lo, library=CONTROLLER):
         f"alogic [{' '.join(f'd_{name}' for name in LOGIC_INPUTS)}] [{' '.join(f'd_{name}' for name in LOGIC_OUTPUTS)}] "
         "controller",
         f"adrive [{' '.join(f'd_{name}' for name in driven)}] [{' '.join(driven)}] logic_out",
+        "* cal_done delayed by 10 ns, by which the code that rose with it has settled",
+        "rdone cal_done done_late 1k",
+        "cdone done_late 0 10p",
         "",
         ".control",
         "set xtrtol=7",
-        "save " + " ".join(f"v({name})" for name in driven),
+        "save v(done_late) " + " ".join(f"v({name})" for name in driven),
         # Some microseconds after a search had ended, with the logic idle, the runs collapsed to steps of
         # tens of ps, so each run stops once cal_done is high.
-        f"stop when v(cal_done) > {0.95 * vdd_lo}",
+        f"stop when v(done_late) > {0.95 * vdd_lo}",
         f"tran {SEARCH_STEP:.6g} {SEARCH_STOP:.6g} 0 {SEARCH_STEP:.6g}",
         f"meas tran done_at when v(cal_done)={vdd_lo / 2} rise=1",
         "meas tran detector_on max v(det_en)",
-        *[f"meas tran final_code{bit} find v(code{bit}) when v(cal_done)={vdd_lo / 2} rise=1" for bit in range(6)],
+        *[f"meas tran final_code{bit} find v(code{bit}) when v(done_late)={0.9 * vdd_lo} rise=1" for bit in range(6)],
         # each bit's trial code as its integration starts, when int_rst falls
         *[f"meas tran trial{trial}_at when v(int_rst)={vdd_lo / 2} fall={trial}" for trial in range(1, 7)],
         *[f"meas tran trial{trial}_code{bit} find v(code{bit}) when v(int_rst)={vdd_lo / 2} fall={trial}"
