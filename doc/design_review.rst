@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design work began, by hand calculation from the
 plan and the kit's model files, with no simulation. A second reading of the plan added two cases on the
-duty servo. Each row gives the failing case, its severity, the fix now in the design (or the reason for
+duty servo, and a third review of the drawn core added the last nine rows. Each row gives the failing case, its severity, the fix now in the design (or the reason for
 none) and the test or run that covers it.
 
 .. list-table::
@@ -20,7 +20,7 @@ none) and the test or run that covers it.
      - high
      - Duty servo in the LO drivers: a DC-biased dummy mixer is trimmed to draw the same mean current as a
        held-on copy, and the mixer inherits that conduction window.
-     - reff bench (project's own, mixer against replica); detector_sign, servo_phase_margin and
+     - settled reff run of the calibration testbench (mixer against replica); detector_sign, servo_phase_margin and
        calibrated_pole rows
    * - Charge carried by the rf node. About 50 fF moved between the outputs every half period acts as a
        shunt near 6 kOhm on each side, which does not scale with rsil and moves the calibrated pole +5% at
@@ -28,7 +28,7 @@ none) and the test or run that covers it.
      - high
      - The servo's dummy mixer carries the same rf-node capacitance, so the servo corrects it. The
        datasheet bounds the capacitance that the LNA may add at rf.
-     - reff bench with the rf node as drawn, at the crossings
+     - settled reff run with the rf node as drawn, and the reff deck at the crossings
    * - Bank reach at fast and -40 C. A 2.7:1 bank with the target at code 24 reaches only 1.64 times up,
        while the untrimmed pole is 1.67 to 1.77 MHz.
      - medium
@@ -143,3 +143,59 @@ none) and the test or run that covers it.
      - medium
      - `make test` installs requirements.txt before it runs pytest.
      - the README's two commands in a fresh clone with an empty HOME
+   * - The duty control cannot centre the servo at slow and fast. It settles at 0.13 V and 0.78 V of the
+       duty node, the ends of the branch's range, where its gain falls about tenfold, and leaves the mixer
+       1.3% and 1.0% from the replica.
+     - high
+     - Open. Three cuts of the duty branch did not centre it (doc/failures.md). The next cut takes a duty
+       control whose range and gain track the switch threshold, or a replica-side trim, from a comparison
+       at slow, fast, ss at 85 C and ff at -40 C.
+     - servo_phase_margin and reff rows, calibration testbench at every corner
+   * - The drivers' mismatch reads as resistance: -8.6% to +4.7% of Reff over eight seeds at tt, up to 19%
+       of pole.
+     - high
+     - Open. Crossed gates in the dummy and a slow reversal of the sense current are planned. The model now
+       carries each seed's offset current and incremental resistance, so the calibrated-pole rows show the
+       effect.
+     - reff_match_mismatch, calibrated_pole_mismatch
+   * - The replica compresses where the mixer does not: 6% against 1% from 12 to 50 mV at slow, 11% of
+       pole, which the detector's held-on stand-in cannot see.
+     - high
+     - Open. The model takes the replica's compression and the mixer's resistance at both levels from each
+       case's settled run, so the calibrated pole shows it (about 6% high at slow). The comparison with a
+       real 1 MHz tone is planned.
+     - reff_tone_match, calibrated_pole rows
+   * - A reversal of the full offset current at a 5 MHz crossover ripples Reff by about 5% and folds a 5
+       MHz blocker onto DC.
+     - high
+     - Open, with the reversal above: the offset current is to be removed at its source first, and the
+       reversal rate kept off 5 MHz.
+     - servo_settle, reff rows, rejection
+   * - The pole budget carried the servo at the 12 mV test level, not at the tone's level (9.1% in all at
+       slow, 85 C, code 0).
+     - high
+     - One line, mixer against replica at the tone's level within 0.5% of Reff. The calibration testbench
+       feeds the model both levels.
+     - reff_tone_match and the calibrated-pole rows
+   * - A replica-side trim leaves the bank three codes short at ss and 85 C.
+     - high
+     - The actuator comparison is to include ss at 85 C and ff at -40 C, and a trim would take a bank of
+       about 3.4:1.
+     - the calibration testbench's untrimmed code at the temperature ends
+   * - A looser tolerance hides the reff figures: 1e-3 moved reff_error_pct from +0.03% to +0.90% at tt.
+     - high
+     - reltol 1e-4 stays on the reff, servo, detector-target, per-seed and pole-fit runs, which the
+       calibration testbench and its settled runs use.
+     - each testbench's tolerance in doc/runs.md
+   * - The CPU table left out the calibration's detector runs, about 116 core-minutes more.
+     - medium
+     - Each case's detector parameters come from short block runs (about 25 s at tt), and the reff figures
+       from the calibration testbench's own settled runs. The settled run itself (about 5 minutes a case)
+       still puts CI above the table, which is on the pending list.
+     - each testbench's CPU at tt and the CI wall time in doc/runs.md
+   * - The settling row passes at slow on a node still drifting: the duty ramps about 0.55 mV a ns to the
+       end of the record.
+     - medium
+     - Open. Rerun with the duty written out, which confirmed the ramp at slow and a 10 mV rise after the
+       level step at tt (doc/failures.md). Settling is to be judged against the end of a longer record.
+     - servo_settle, reff rows at slow

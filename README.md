@@ -63,9 +63,8 @@ combined corner 0.961, 0.805 and 1.082 MHz. Over the four process and temperatur
 0.52 to 1.49 MHz, and the bank reaches both ends with about a code to spare (doc/runs.md).
 
 The four drawn cells pass DRC and LVS, except that the bank exceeds the kit's recommended MIM area on a
-chip (MIM.gR), which the specification's 2 x 540 pF cannot meet. The calibration model, the transient at LO plus
-500 kHz and the datasheet are not built yet, so the rows on the calibrated pole, calibration time, IIP3
-and model agreement are open.
+chip (MIM.gR), which the specification's 2 x 540 pF cannot meet. The datasheet (doc/datasheet.md) gives
+every row with its curves.
 
 The controller has its own testbench and reset test in Icarus Verilog and goes through the stock
 OpenROAD flow. Their rows were met in `signoff sim` runs after the sign-off run above (doc/runs.md,
@@ -87,8 +86,9 @@ run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OP
 item on the pending list (signoff/pending).
 
 Other tools: ngspice with the IHP SG13G2 PDK under PDK_ROOT, KLayout, Magic and Netgen (through
-signoff), Verilator and Icarus Verilog, OpenROAD-flow-scripts under FLOW_HOME, and Python 3 with the
-packages in requirements.txt (gdstk draws the core).
+signoff), Verilator and Icarus Verilog, OpenVAF (it compiles the Verilog-A model), OpenROAD-flow-scripts
+under FLOW_HOME, and Python 3 with the packages in requirements.txt (gdstk draws the core, matplotlib the
+datasheet's curves).
 
 ## Use
 
@@ -102,11 +102,13 @@ Run the tests:
 
 Both install the Python packages first, and `make receive` draws the core, whose extracted netlists the
 bench simulates. `make tables` rebuilds the sizing tables, `make layout` writes the core's GDS under
-build/layout, `make cosim` builds the controller for the plain decks, `make logic` and `make reset`
+build/layout, `make cosim` builds the controller for the plain decks, `make model` compiles the
+Verilog-A model of the pole, detector and biquad, `make logic` and `make reset`
 run the controller's testbench and reset test, `make flow` takes it through OpenROAD (about a
 minute and a half), `make signoff` runs the whole sign-off, and `.ci/run` does what CI does. `make detector-full-lo` runs the detector's decision pair
 with the LO running, which takes several CPU-hours a decision and is recorded in doc/runs.md, never run in
-CI. records/crossings.toml holds the corners beyond the sign-off corners, run by hand with `signoff sim`.
+CI, and `make offset-tone` runs the whole circuit with the RF tone at LO plus 500 kHz (several CPU-hours,
+recorded there too). `python3 doc/plots.py` draws the datasheet's curves from a sign-off run's folder. records/crossings.toml holds the corners beyond the sign-off corners, run by hand with `signoff sim`.
 
 ## Layout of the repository
 
@@ -115,11 +117,12 @@ CI. records/crossings.toml holds the corners beyond the sign-off corners, run by
 | circuits/ | one SPICE subcircuit a block, the biquad and the top level (fritunedpole.spice) |
 | layout/ | the gdstk script that draws mixer_core, replica, attenuator and cap_bank, and its plot script |
 | benches/ | plain ngspice testbenches |
-| fritunedpole/ | measurement code and the command benches (receive, detector) |
+| model/ | the Verilog-A model of the mixer pole, bank, detector and biquad |
+| fritunedpole/ | measurement code, the block runs that set the model's parameters, and the command testbenches (receive, detector, calibration, rejection, iip3, agreement, logic, flow) |
 | rtl/ | the calibration controller, and its Icarus testbenches (bench/) |
 | flow/ | the controller's OpenROAD flow configuration, SDC and timing scripts |
 | tables/ | gm/ID, switch and delay tables and the scripts that generate them |
 | signoff/ | the sign-off configurations (the whole circuit and one for each drawn cell), the locked limits and the pending list |
-| records/ | configurations of the runs recorded outside CI (crossings, full-LO decisions) |
+| records/ | configurations of the runs recorded outside CI (crossings, full-LO decisions, the tone at LO plus 500 kHz) |
 | tests/ | pytest tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design failures, run records and the layout pictures |
+| doc/ | datasheet and its curves (plots.py writes datasheet/), design review table, design failures, run records and the layout pictures |

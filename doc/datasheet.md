@@ -1,0 +1,146 @@
+# fritunedpole datasheet
+
+fritunedpole is the I-channel down-conversion and channel-select IP of a 2.4 GHz IEEE 802.15.4
+direct-conversion receiver, in IHP SG13G2 lv MOS at 1.2 V. The LNA output (200 ohm, DC level vcm) drives a
+voltage-mode passive mixer of two lv NMOS switches. A cap_cmim bank holds each mixer output, and the source
+and switch resistance against that bank is the real pole of a third-order Butterworth baseband with a
+1.0 MHz corner. A PMOS Gm-C biquad (f0 = 1 MHz, Q = 1, 14 dB) gives the complex pair and drives the ADC.
+
+The pole moves with rsil, MIM and switch resistance, so it is tuned at power-up. A replica of the mixer,
+held on at the LO drivers' high level and carrying an rsil copy of the source, shows the mixer's effective
+resistance without a pole. A 1 MHz tone is injected into the mixer outputs and, 3 dB down, into the
+replica, and the two amplitudes are equal when the pole is at 1 MHz. Chopped square-law cells, an
+integrate-and-dump filter and a StrongARM comparator give the sign to a 6-bit successive-approximation
+search. A duty servo in the LO drivers keeps the switching mixer's conduction window equal to the held-on
+replica's.
+
+## Two choices
+
+- **Rail-to-rail CMOS LO drivers instead of a small sine drive.** The switch resistance, and with it the
+  pole, then follows the drivers' swing, which is the supply, and not the LO amplitude that the
+  synthesizer delivers. The replica's switches are held on at the same drivers' high level, so the
+  replica tracks the mixer over supply and process.
+- **A successive-approximation search instead of an up/down counter.** Six bit trials of 13 clocks each
+  end the calibration 21.6 us after cal_en at the 4 MHz clock, whatever the starting error, where a
+  counter stepping one code a trial needs up to 63 trials over the bank.
+
+## Operation
+
+| Mode | Inputs | What the IP does |
+|---|---|---|
+| LO off | lo_en low | both switches held on, both mixer outputs and the biquad input at vcm; the IP powers up so |
+| Receive | lo_en high, cal_en low | LO running, code held (32 with bypass high, else the calibrated code), detector off |
+| Calibrate | cal_en rising, RF quiet | detector powered, 2 us wait, six bit trials, cal_done high, detector off |
+| Manual code | test_code_en high | code follows test_code[5:0] at once |
+
+The servo settles within 150 ns of lo_en rising at tt, slow and fast (servo_settle row), though at slow its
+duty node keeps a slow ramp (below).
+
+## Ports and what the IP needs
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| rf | in | DC at vcm, 200 ohm source | LNA output |
+| lo_p, lo_n | in | CMOS at vdd_lo, 2.4 to 2.48 GHz, complementary | LO |
+| bb_p, bb_n | out | common mode vcm, up to 1 pF each | baseband to the ADC |
+| tone_p, tone_n | in | 1 MHz sine, 0.1 V peak on each line about 0.7 V, phase-locked to clk | calibration tone |
+| clk | in | 4 MHz CMOS at vdd_lo, tone = clk/4 | controller clock |
+| lo_en, rst_n, cal_en, bypass, test_code_en, test_code[5:0] | in | CMOS at vdd_lo | control |
+| cal_done, code[5:0] | out | CMOS at vdd_lo | status |
+| ibias | in | 10 uA PTAT into the IP | bias |
+| vcm | in | 0.30 V | RF port DC, baseband common mode |
+| vdd, vdd_lo | supply | 1.08 to 1.32 V | baseband and detector; drivers, code buffers and logic |
+
+The tone must cross zero at a rising clock edge, since each chopper phase integrates one whole tone period
+from a clock edge. The RF input must be quiet while cal_en is high.
+
+**Capacitance at rf.** The servo's dummy mixer copies the rf node as drawn, so the servo corrects the charge
+that node carries between the outputs. Capacitance that the LNA adds at rf is not copied. By hand from the
+plan's figure (50 fF at rf is a shunt of about 6 kOhm on each side, 7% of Reff at tt), each 10 fF added
+moves Reff by about 1.4% and the calibrated pole by about 2.8%. The pole budget has about 0.9% to spare, so
+the LNA may add at most about 3 fF at rf. This bound is an estimate and was not simulated.
+
+## Bank span
+
+The specification asks for a bank of about 2.3:1. The passives alone spread 2.41:1 over process and
+-40 to 85 C, and with the switch the untrimmed pole runs from about 0.55 MHz (slow process, 85 C) to
+1.06 MHz (fast process, -40 C) at mid-scale in the model's block runs below, so a 2.3:1 bank cannot reach
+both ends. The bank is a fixed section of 32 units plus 6 binary bits of 5.47 pF units, C(63)/C(0) = 3.0
+(180.0 to 538.1 pF on each side at tt, extracted), and the searched code at the two ends lies 3 codes and
+about 30 codes inside it.
+
+## Untrimmed spread
+
+The model's block runs (calibration testbench, `signoff sim` of 2026-12-23, extracted core) give the mixer's
+pole at code 32 before calibration, and the code at which it meets 1 MHz:
+
+| Case | Pole at code 32 (MHz) | Target code |
+|---|---|---|
+| tt, 1.2 V, 27 C | 0.883 | 25 |
+| tt, -40 C | 1.055 | 36 |
+| tt, 85 C | 0.766 | 18 |
+| slow (ss, 1.08 V, -40 C, wcs passives) | 0.696 | 12.7 |
+| ss, 1.08 V, 85 C, wcs passives | 0.555 | 3.7 |
+| fast (ff, 1.32 V, 85 C, bcs passives) | 1.031 | 34.0 |
+
+![Untrimmed pole against code at the four ends](datasheet/spread.png)
+
+## Calibration
+
+The search powers the detector, waits 2 us, and for each bit from 5 down to 0 sets the trial code, waits
+1 us, resets the loop filter, integrates one tone period in each chopper phase, strobes the comparator and
+keeps the bit when the mixer node reads larger. It ends 21.6 us after cal_en. The attenuator sits 0.55%
+below 1/sqrt(2), half an LSB, so that the truncating search ends centred on the pole.
+
+![Code during a search at tt](datasheet/search.png)
+
+![Baseband response at each corner after calibration](datasheet/response.png)
+
+The response plot is the model's: the mixer's conversion gain and its pole at the searched code, times the
+biquad fitted from its transistor .ac at that corner.
+
+## Results
+
+Figures come from the runs named in the last column, on 2026-12-23. "Extracted" means that mixer_core,
+replica, attenuator and cap_bank are simulated from their drawn layouts (capacitance only), the rest as
+schematic with junction areas and estimated wire loads. "Model" means the Verilog-A model with the
+controller through d_cosim, with every parameter from block runs on the extracted core at the same
+corner and seed.
+
+| Row | Limit | tt | slow | fast | From | Run |
+|---|---|---|---|---|---|---|
+| Conversion gain at 500 kHz | at least 10 dB | 15.09 dB | 15.11 dB | 15.18 dB | extracted | sign-off run of c542613 |
+| Mixer pole after calibration | 0.92 to 1.08 MHz | 0.993 | 1.065 | 1.015 | model | `signoff sim`, calibration |
+| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 0.993, 0.982 | 1.065, 1.021 | see below, 1.015 | model | `signoff sim`, calibration |
+| Calibration time | at most 100 us (50 stretch) | 21.6 us | 21.6 us | 21.6 us | model | `signoff sim`, calibration |
+| Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB (code 25) | | | extracted | `signoff sim`, rejection |
+| Out-of-band IIP3, 5.0 and 10.5 MHz | at least -15 dBVrms | -0.3 dBVrms | | | model | `signoff sim`, iip3 |
+| Model corner against transistors, code 32 | within 5% | 0.18% | 1.22% | 0.49% | model, extracted | `signoff sim`, agreement |
+| Model pole against transistor fit, code 32 (project row) | within 2% | 0.52% | 2.41% | 1.38% | model, extracted | `signoff sim`, agreement |
+| Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | extracted | sign-off run of c542613 |
+| CMFB phase margin | at least 50 deg | 90.1 | 90.4 | 89.8 | schematic | sign-off run of c542613 |
+| Duty servo phase margin | at least 50 deg | 56.9 | no fit | no fit | extracted | sign-off run of c542613 |
+| Start-up | at most 10 us | 1.68 us | 2.01 us | 1.53 us | schematic | sign-off run of c542613 |
+| Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | extracted | sign-off run of c542613 |
+| Input noise at 500 kHz, estimate from .noise | at most 25 nV/rtHz (stretch) | 21.3 | | | schematic | sign-off run of c542613 |
+| Controller bench, reset test | no failures, no unknown outputs | 0, 0 | | | logic | `signoff sim`, logic and reset |
+| Flow: violations, slack at slow and fast with 5% derate | 0, at least 0 ns | 0; 0.342 ns; 0.112 ns | | | routed layout | `signoff sim`, flow |
+
+The README's table is brought up to the last sign-off run. The rows that are not met and their best
+figures stand on the pending list (signoff/pending).
+
+## Gain with the tone at LO plus 500 kHz
+
+The whole circuit on transistors at tt (extracted core) with the RF tone at LO plus 500 kHz is the make
+target `offset-tone`, and its gain at 500 kHz is recorded in doc/runs.md beside the fitted 15.09 dB.
+
+## Limits of this design
+
+- The duty servo settles at the ends of its duty range at slow and fast, so its phase margin cannot be fitted
+  there, and at slow its duty node is still ramping at the end of the 225 ns reff record.
+- The held-on replica compresses more than the switching mixer at the tone's level (5.5% at slow), which
+  moves the calibrated pole about 6% high at slow.
+- The drivers' mismatch gives the switching mixer an offset current, and over mismatch seeds the mixer's
+  incremental resistance spreads several percent from the replica's.
+- The model takes the mixer's resistance between two DC levels of the reff testbench, where the servo is
+  not settled at slow, and there its pole lies 2.4% from a transistor fit.
