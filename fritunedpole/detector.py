@@ -477,8 +477,8 @@ def decision_values(output, folder):
 def find_target(folder):
     """The code whose fitted pole lies nearest 1 MHz, from a fit at mid-scale with the LO running."""
     from fritunedpole.measure import target_code
-    from fritunedpole.receive import mixer_pole
-    pole = mixer_pole(MID_SCALE, folder / "fit")
+    from fritunedpole.receive import mixer_fit
+    _, pole, _ = mixer_fit(MID_SCALE, folder / "fit", path="calibration")
     return target_code(pole, MID_SCALE), pole
 
 

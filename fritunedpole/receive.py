@@ -12,7 +12,7 @@ import numpy as np
 
 from fritunedpole import kit, measure
 from fritunedpole.bench import BenchError, corner_environment, ptat_bias, signoff_spiceinit
-from fritunedpole.detector import LOGIC_INPUTS, LOGIC_OUTPUTS, build_controller
+from fritunedpole.controller import LOGIC_INPUTS, LOGIC_OUTPUTS, build_controller
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,7 +22,6 @@ LO_EDGE = 30e-12
 LO_ENABLE_AT = 2e-9
 TONE_START_PERIODS = 384          # 160 ns, after the duty servo has settled
 RECORD_PERIODS = 500
-CODE_PICK_PERIODS = 150           # a pole within 1%, enough to pick the code
 REJECTION_PERIODS = 350           # a pole within 0.1% of the 500-period fit
 BANK_FREQUENCY = 1e6
 REFERENCE_SIDES = (300e-6, 500e-6)
@@ -473,22 +472,6 @@ def mixer_fit(code, folder, environment=None, path="whole", library=None, side=N
     return abs(gain), pole, phase
 
 
-def searched_code_fit(folder, environment):
-    """Rejection's pole: a short fit at mid-scale picks the code, then a fit at that code, both on the
-    fixed path with the extracted bank's capacitance at each code."""
-    capacitance = bank_capacitances(folder, environment, range(BANK_TOP + 1))
-    middle, side = capacitance[MID_SCALE]
-    _, mid_pole, _ = mixer_fit(MID_SCALE, folder, environment, "fixed", side=side, periods=CODE_PICK_PERIODS)
-    code = min(capacitance, key=lambda trial: abs(mid_pole * middle / capacitance[trial][0] - measure.TARGET_POLE_HZ))
-    print(f"bank at code {MID_SCALE}: {middle * 1e12:.2f} pF; fixed path pole {mid_pole / 1e6:.4f} MHz "
-          f"over {CODE_PICK_PERIODS} LO periods")
-    print(f"searched code {code}, computed from that pole and the bank's capacitance at each code in place "
-          f"of the search; bank at code {code}: {capacitance[code][0] * 1e12:.2f} pF")
-    gain, pole, phase = mixer_fit(code, folder, environment, "fixed", side=capacitance[code][1],
-                                  periods=REJECTION_PERIODS)
-    return code, gain, pole, phase
-
-
 def biquad_response(folder, environment):
     run_deck(Path(folder) / "biquad", "biquad", biquad_deck(environment), "ac done")
     data = np.loadtxt(Path(folder) / "biquad" / "biquad.txt", skiprows=1, ndmin=2)
@@ -512,8 +495,6 @@ def report(prefix, code, gain, pole, frequency, biquad):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--searched-code", action="store_true",
-                        help="rejection at the code whose fitted pole lies nearest 1 MHz")
     parser.add_argument("--offset-tone", action="store_true",
                         help="whole circuit at mid-scale with the RF tone at LO plus 500 kHz, for the record")
     parser.add_argument("--path-pole", action="store_true",
@@ -522,7 +503,7 @@ def main():
     try:
         environment = corner_environment()
         folder = Path(environment["SIGNOFF_DIR"]).resolve()
-        library = None if arguments.searched_code else build_controller(folder / "controller")
+        library = build_controller(folder / "controller")
         if arguments.offset_tone:
             gains = offset_tone_gain(folder, environment, library)
             print(f"RF tone at LO plus {OFFSET_HZ / 1e3:.0f} kHz, {RF_AMPLITUDE * 1e3:.0f} mV peak at the source")
@@ -542,27 +523,17 @@ def main():
             return 0
         with ThreadPoolExecutor(max_workers=1) as pool:
             biquad_job = pool.submit(biquad_response, folder, environment)
-            if arguments.searched_code:
-                code, gain, pole, phase = searched_code_fit(folder, environment)
-            else:
-                code = MID_SCALE
-                gain, pole, phase = mixer_fit(code, folder, environment, library=library)
+            code = MID_SCALE
+            gain, pole, phase = mixer_fit(code, folder, environment, library=library)
             frequency, biquad = biquad_job.result()
         print(f"tone phase {phase:.1f} degrees, aligned to the falling edge of gate_p")
-        found = report("fixed path" if arguments.searched_code else "whole circuit", code, gain, pole,
-                       frequency, biquad)
-        if arguments.searched_code:
-            print(f"code = {code}")
-            print(f"pole_mhz = {found['pole_mhz']:.4f}")
-            print(f"corner_mhz = {found['corner_mhz']:.4f}")
-            print(f"rejection_db = {found['rejection_db']:.3f}")
-        else:
-            print(f"gain_db = {found['gain_db']:.3f}")
-            print(f"pole_mhz = {found['pole_mhz']:.4f}")
-            print(f"corner_mhz = {found['corner_mhz']:.4f}")
-            print(f"rejection_mid_db = {found['rejection_db']:.3f}")
-            print(f"mixer_gain_db = {found['mixer_gain_db']:.3f}")
-            print(f"biquad_gain_db = {found['biquad_gain_db']:.3f}")
+        found = report("whole circuit", code, gain, pole, frequency, biquad)
+        print(f"gain_db = {found['gain_db']:.3f}")
+        print(f"pole_mhz = {found['pole_mhz']:.4f}")
+        print(f"corner_mhz = {found['corner_mhz']:.4f}")
+        print(f"rejection_mid_db = {found['rejection_db']:.3f}")
+        print(f"mixer_gain_db = {found['mixer_gain_db']:.3f}")
+        print(f"biquad_gain_db = {found['biquad_gain_db']:.3f}")
         return 0
     except (BenchError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"receive: {error}", file=sys.stderr)

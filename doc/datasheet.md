@@ -64,10 +64,10 @@ the LNA may add at most about 3 fF at rf. This bound is an estimate and was not 
 
 The specification asks for a bank of about 2.3:1. The passives alone spread 2.41:1 over process and
 -40 to 85 C, and with the switch the untrimmed pole runs from about 0.55 MHz (slow process, 85 C) to
-1.06 MHz (fast process, -40 C) at mid-scale in the model's block runs below, so a 2.3:1 bank cannot reach
+1.46 MHz (fast process, -40 C) at mid-scale in the model's block runs below, so a 2.3:1 bank cannot reach
 both ends. The bank is a fixed section of 32 units plus 6 binary bits of 5.47 pF units, C(63)/C(0) = 3.0
-(180.0 to 538.1 pF on each side at tt, extracted), and the searched code at the two ends lies 3 codes and
-about 30 codes inside it.
+(180.0 to 538.1 pF on each side at tt, extracted), and the target code at the two ends lies 3.7 codes above code 0
+and 1.5 codes below code 63.
 
 ## Untrimmed spread
 
@@ -81,6 +81,7 @@ pole at code 32 before calibration, and the code at which it meets 1 MHz:
 | tt, 85 C | 0.766 | 18 |
 | slow (ss, 1.08 V, -40 C, wcs passives) | 0.696 | 12.7 |
 | ss, 1.08 V, 85 C, wcs passives | 0.555 | 3.7 |
+| ff, 1.32 V, -40 C, bcs passives | 1.460 | 61.5 |
 | fast (ff, 1.32 V, 85 C, bcs passives) | 1.031 | 34.0 |
 
 ![Untrimmed pole against code at the four ends](datasheet/spread.png)
@@ -111,10 +112,10 @@ corner and seed.
 |---|---|---|---|---|---|---|
 | Conversion gain at 500 kHz | at least 10 dB | 15.09 dB | 15.11 dB | 15.18 dB | extracted | sign-off run of c542613 |
 | Mixer pole after calibration | 0.92 to 1.08 MHz | 0.993 | 1.065 | 1.015 | model | `signoff sim`, calibration |
-| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 0.993, 0.982 | 1.065, 1.021 | see below, 1.015 | model | `signoff sim`, calibration |
+| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 0.993, 0.982 | 1.065, 1.021 | 1.016, 1.015 | model | `signoff sim`, calibration |
 | Calibration time | at most 100 us (50 stretch) | 21.6 us | 21.6 us | 21.6 us | model | `signoff sim`, calibration |
 | Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB (code 25) | | | extracted | `signoff sim`, rejection |
-| Out-of-band IIP3, 5.0 and 10.5 MHz | at least -15 dBVrms | -0.3 dBVrms | | | model | `signoff sim`, iip3 |
+| Out-of-band IIP3, 5.0 and 10.5 MHz | at least -15 dBVrms | -0.3 dBVrms | +4.4 dBVrms | +9.0 dBVrms | model | `signoff sim`, iip3 |
 | Model corner against transistors, code 32 | within 5% | 0.18% | 1.22% | 0.49% | model, extracted | `signoff sim`, agreement |
 | Model pole against transistor fit, code 32 (project row) | within 2% | 0.52% | 2.41% | 1.38% | model, extracted | `signoff sim`, agreement |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | extracted | sign-off run of c542613 |

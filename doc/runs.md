@@ -5,6 +5,52 @@ transistors with junction areas and estimated wire loads. "Extracted" means that
 attenuator and cap_bank come from their drawn layouts (capacitance only) while the rest stays schematic,
 which is what every run of signoff/fritunedpole.toml does since the core was drawn.
 
+## Calibration model, 2026-12-23
+
+The model testbenches were run one corner at a time with `signoff sim signoff/fritunedpole.toml BENCH
+--corner C` (with `--samples 0` or `--at temp=-40` where noted) at commits f275cf9 to ec677a2 of
+2026-12-23. Later commits changed only how a search record ends and where its final code is read, not a
+figure. Every block run is on the extracted mixer_core, replica, attenuator and cap_bank, schematic
+elsewhere, and the searches are the Verilog-A model with the controller through d_cosim.
+
+Each calibration case runs the reff deck for its settled servo (about 4.3 CPU-minutes at tt), the block
+runs (about 25 s) and the model's search (about 0.3 s). The mixer takes its resistance between the deck's
+12 mV and 50 mV levels and its offset current, the replica its resistance and compression, and the pole
+after calibration is 1/(2 pi R C) with R that resistance and C the extracted bank's capacitance at the
+searched code.
+
+| Case | Mixer R (ohm) | Replica r0 (ohm) | Pole at code 32 (MHz) | Target code | Searched code | Pole after calibration (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 497.0 | 493.7 | 0.8833 | 24.96 | 25 | 0.9929 |
+| tt, -40 C | 416.1 | | 1.0552 | | 36 | 0.9929 |
+| tt, 85 C | 573.1 | | 0.7659 | | 18 | 0.9819 |
+| slow | 573.9 | 566.1 | 0.6964 | 12.74 | 10 | 1.0654 |
+| slow, 85 C | 720.2 | 718.1 | 0.5546 | 3.73 | 3 | 1.0214 |
+| fast | 472.6 | 477.2 | 1.0306 | 33.95 | 33 | 1.0148 |
+| fast, -40 C | | | 1.4599 | 61.49 | 60 | 1.0161 |
+
+Every search ended 21.576 us after cal_en. At slow the pole lands 6.5% high because the replica
+compresses more than the mixer at the tone's level (reff_tone_error_pct -5.47%), and the searched code sits
+2.7 codes below the small-signal target. The slow corner's -40 C case is the corner itself and the fast
+corner's 85 C case likewise, so those two runs repeat a corner's figures.
+
+Over the first mismatch seeds at tt (`signoff sim ... calibration --corner tt -j 4`), seed 1 gives a mixer
+incremental resistance 7.4% above the replica's and a calibrated pole of 0.863 MHz, outside the 0.92 to
+1.08 MHz row. The sign-off run below gives all 24 seeds.
+
+| Testbench | tt | slow | fast | CPU at tt (min) |
+|---|---|---|---|---|
+| iip3 (dBVrms, model, tones of -29 dBVrms each) | -0.30 | +4.37 | +8.96 | 4.1 |
+| agreement: model corner against transistors at code 32 (%) | 0.18 | 1.22 | 0.49 | 8.5 |
+| agreement: model pole against the fixed-path fit (%) | 0.52 | 2.41 | 1.38 | |
+| rejection at the searched code (dB) | 41.78 (code 25) | | | 8.4 |
+
+The IIP3 product rose 2.97, 3.01 and 3.00 dB a dB between the two tone levels. The agreement figures at tt
+were made with the first mixer law (compression through both levels, commit aa8ec46), and at slow and
+fast with the present one. At slow the model's pole at code 32 is 0.6964 MHz and the transistor fit's
+0.6800 MHz, 2.4% apart, over the project's 2%: the reff deck's servo is still ramping at slow, so its two
+levels need not show the resistance that the receive record sees.
+
 ## Sign-off run of 2026-12-22, afternoon, at commit c542613
 
 `.ci/run` on a fresh clone of c542613 with an empty HOME, alone on the 8-core machine, took 33 min 35 s of
