@@ -37,16 +37,26 @@ Two choices set this design apart from a passive mixer driven by a small sine:
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-22 at commit c542613 on a fresh clone, which ended SIGNOFF OPEN (doc/runs.md). The four drawn
-cells (mixer_core, replica, attenuator and cap_bank) are simulated from their extracted layouts, and every
-other block from its schematic with junction areas and estimated wire loads. Rows marked open stand on the
-pending list with their reasons.
+The figures below come from `.ci/run` on a fresh clone of commit d2ff4b7 on 2026-12-23, whose whole-circuit
+sign-off ended SIGNOFF OPEN (doc/runs.md). The four drawn cells (mixer_core, replica, attenuator and
+cap_bank) are simulated from their extracted layouts, and every other block from its schematic with
+junction areas and estimated wire loads. "Model" rows come from the Verilog-A model with the controller
+through d_cosim, whose parameters come from block runs on the same netlists at the same corner and seed.
+Rows marked open stand on the pending list with their reasons.
 
 | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.09 dB | 15.11 dB | 15.18 dB | met |
-| Rejection at 5 MHz, at the code from the pole fitted with each bank as a MIM square of its extracted capacitance | at least 32 dB | 41.9 dB (code 26) | 44.2 dB (code 12) | 39.5 dB (code 35) | met |
+| Mixer pole after calibration (model) | 0.92 to 1.08 MHz | 0.993 (code 25) | 1.065 (code 10) | 1.015 (code 33) | met |
+| The same at -40 C and 85 C (model) | 0.92 to 1.08 MHz | 0.993, 0.982 | 1.065, 1.021 | 1.016, 1.015 | met |
+| The same over 8 mismatch seeds (model) | 0.92 to 1.08 MHz | 0.804 to 1.134 | 0.872 to 1.256 | 0.903 to 1.118 | open |
+| Calibration time (model; 50 us stretch) | at most 100 us | 21.6 us | 21.6 us | 21.6 us | met |
+| Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB | 43.9 dB | 39.3 dB | met |
+| Out-of-band IIP3, 5.0 and 10.5 MHz (model) | at least -15 dBVrms | +7.6 dBVrms | +4.4 dBVrms | +9.0 dBVrms | met |
+| Model corner against transistors, code 32 | within 5% | 0.43% | 1.22% | 0.49% | met |
+| Model pole against the transistor fit, code 32 (project row) | within 2% | 1.15% | 2.41% | 1.38% | open at slow |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | met |
+| Detector balance at the tone's level (project row) | within 1 code | +0.10 | +0.05 | +0.11 | met |
 | CMFB phase margin, worst loop | at least 50 deg | 90.1 deg | 90.4 deg | 89.8 deg | met |
 | Duty servo phase margin, from the closed loop's step | at least 50 deg | 56.9 deg | no fit | no fit | open at slow and fast |
 | Start-up to every common mode within 10 mV | at most 10 us | 1.68 us | 2.01 us | 1.53 us | met |
@@ -56,27 +66,18 @@ pending list with their reasons.
 | The same at 50 mV DC, the tone's peak (project row) | within 1% | -0.01% | -5.47% | -1.09% | open at slow and fast |
 | The same over 8 mismatch seeds at tt (project row) | within 1% | -8.6% to +4.7% | | | open |
 | Servo settling after lo_en (project row) | at most 150 ns | 73 ns | 147 ns | 126 ns | met |
-| Detector balance at the tone's level (project row) | within 1 code | +0.10 | +0.05 | +0.11 | met |
+| Controller testbench failures, unknown outputs after reset | none | 0, 0 | | | met |
+| Flow violations; worst slack at slow and fast with 5% derate | 0; at least 0 ns | 0; 0.342 ns; 0.112 ns | | | met |
 
-At code 32 the untrimmed mixer pole is 0.896 MHz at tt, 0.682 MHz at slow and 1.045 MHz at fast, and the
-combined corner 0.961, 0.805 and 1.082 MHz. Over the four process and temperature ends the pole spans
-0.52 to 1.49 MHz, and the bank reaches both ends with about a code to spare (doc/runs.md).
+At code 32 the untrimmed mixer pole of the model's block runs is 0.883 MHz at tt, 0.696 MHz at slow and
+1.031 MHz at fast, and over the four process and temperature ends it spans 0.555 MHz (ss, 85 C) to
+1.460 MHz (ff, -40 C), where the small-signal target lies 3.7 codes above code 0 and 1.5 codes below
+code 63. The datasheet (doc/datasheet.md) gives the curves.
 
 The four drawn cells pass DRC and LVS, except that the bank exceeds the kit's recommended MIM area on a
-chip (MIM.gR), which the specification's 2 x 540 pF cannot meet. The datasheet (doc/datasheet.md) gives
-every row with its curves.
-
-The controller has its own testbench and reset test in Icarus Verilog and goes through the stock
-OpenROAD flow. Their rows were met in `signoff sim` runs after the sign-off run above (doc/runs.md,
-calibration controller):
-
-| Figure | Limit | Result |
-|---|---|---|
-| Failed checks of the controller's testbench | none | 0 |
-| Outputs unknown after reset | none | 0 |
-| Routing and antenna violations after the flow | none | 0 |
-| Worst setup or hold slack at slow, 5% derate | at least 0 ns | 0.342 ns (hold) |
-| Worst setup or hold slack at fast, 5% derate | at least 0 ns | 0.112 ns (hold) |
+chip (MIM.gR), which no layout of the 2 x 540 pF that the 200 ohm source and the 1 MHz pole need can meet.
+The planted faults (CMFB sense, a missing bank unit, a single-copy replica and a SAR bit kept on the wrong
+comparator sense) are each caught.
 
 ## Tools
 

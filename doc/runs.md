@@ -5,6 +5,62 @@ transistors with junction areas and estimated wire loads. "Extracted" means that
 attenuator and cap_bank come from their drawn layouts (capacitance only) while the rest stays schematic,
 which is what every run of signoff/fritunedpole.toml does since the core was drawn.
 
+## Sign-off run of 2026-12-23, at commit d2ff4b7
+
+`.ci/run` on a fresh clone of d2ff4b7 with an empty HOME, on the 8-core machine while one ngspice run of
+the offset-tone record held a core, took 71 min 44 s of wall time and 420 CPU-minutes (25,223 s of user and
+system time of the run and its children). It passed 168 tests. attenuator, mixer_core and replica ended
+SIGNOFF PASS, cap_bank SIGNOFF OPEN (MIM.gR), and the whole circuit SIGNOFF OPEN with exit 0, 23 of its
+29 rows met and every failing row on the pending list. All four planted faults were caught (the bank unit
+by LVS in cap_bank's configuration, the CMFB sense, the single-copy replica and the SAR sense in the
+whole circuit's). Figures on the extracted core, schematic elsewhere; "model" rows from the Verilog-A
+model with the controller:
+
+| Row | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| receive_typical, conversion_gain (dB) | 15.089 | 15.111 | 15.180 | at least 10 |
+| calibrated_pole (MHz, model) | 0.9929 (code 25) | 1.0654 (code 10) | 1.0148 (code 33) | 0.92 to 1.08 |
+| calibrated_pole_temperature, -40 and 85 C (MHz, model) | 0.9929, 0.9819 | 1.0654, 1.0214 | 1.0161, 1.0148 | 0.92 to 1.08 |
+| calibrated_pole_mismatch, 8 seeds (MHz, model) | 0.804 to 1.134 | 0.872 to 1.256 | 0.903 to 1.118 | 0.92 to 1.08 |
+| calibration_time (us, model) | 21.576 | 21.576 | 21.576 | at most 100 (50 stretch) |
+| rejection at the searched code (dB) | 41.777 (25) | 43.869 (10) | 39.256 (33) | at least 32 |
+| iip3 (dBVrms, model) | +7.568 | +4.372 | +8.962 | at least -15 |
+| model_agreement (%) | 0.425 | 1.221 | 0.487 | at most 5 |
+| model_pole_agreement (%, project row) | 1.145 | 2.411 | 1.383 | at most 2 |
+| detector_sign, detector_balance (codes) | 0, +0.099 | 0, +0.051 | 0, +0.105 | 0; -1 to 1 |
+| cmfb_phase_margin (deg) | 90.149 | 90.426 | 89.848 | at least 50 |
+| servo_phase_margin (deg) | 56.9 | no value | no value | at least 50 |
+| startup (us) | 1.683 | 2.009 | 1.528 | at most 10 |
+| power (mW) | 1.954 | | | at most 2.5 |
+| input_noise, stretch (nV/rtHz) | 21.30 | | | at most 25 |
+| reff_match, reff_tone_match (%) | +0.030, -0.012 | -1.265, -5.470 | -0.990, -1.091 | 0.5; 1 |
+| reff_match_mismatch, 8 seeds at tt (%) | -8.556 to +4.693 | | | -1 to 1 |
+| servo_settle (ns) | 72.9 | 147.1 | 125.8 | at most 150 |
+| logic_bench, logic_reset, flow_violations | 0, 0, 0 | | | 0 |
+| flow_slack_slow, flow_slack_fast (ns) | 0.342, 0.112 | | | at least 0 |
+
+Over the 24 seeds the calibrated pole left the row in 13. The seeds' incremental Reff of the mixer
+against the replica runs from -4.2% to +11.8% at tt, -10.6% to +2.5% at slow and -4.3% to +4.6% at fast,
+and the pole moves about twice that. At tt the IIP3 rose from the -0.3 dBVrms of the model's first mixer
+law (compression through both levels) to +7.6 dBVrms, because the present law leaves the mixer linear.
+
+CPU of the command testbenches, from their own count of child processes (minutes):
+
+| Testbench | Runs | tt | Total |
+|---|---|---|---|
+| calibration | 33 (3 corners, 6 temperature ends, 24 seeds) | 5.4 | 163.4 |
+| rejection | 3 | 10.3 | 33.1 |
+| agreement | 3 | 8.4 | 26.6 |
+| detector | 3 | 6.1 | 20.2 |
+| iip3 | 3 | 4.3 | 13.6 |
+
+With the receive at about 85 and the servo, power, comparator and short testbenches at about 35 as
+before, and the faults' reruns (550 s of wall time, the replica fault's three calibration runs most of
+it), the run took 420 CPU-minutes, twice the plan's 210. On a 2-core machine that is about 210 minutes,
+over CI's 120. Each of the 42 calibration, rejection, agreement and IIP3 runs carries its own settled
+reff record of about 4.3 CPU-minutes at tt, and that record is what must shorten (doc/failures.md,
+shorter LO-running records).
+
 ## Calibration model, 2026-12-23
 
 The model testbenches were run one corner at a time with `signoff sim signoff/fritunedpole.toml BENCH
@@ -36,7 +92,7 @@ corner's 85 C case likewise, so those two runs repeat a corner's figures.
 
 Over the first mismatch seeds at tt (`signoff sim ... calibration --corner tt -j 4`), seed 1 gives a mixer
 incremental resistance 7.4% above the replica's and a calibrated pole of 0.863 MHz, outside the 0.92 to
-1.08 MHz row. The sign-off run below gives all 24 seeds.
+1.08 MHz row. The sign-off run above gives all 24 seeds.
 
 | Testbench | tt | slow | fast | CPU at tt (min) |
 |---|---|---|---|---|
