@@ -61,6 +61,15 @@ over CI's 120. Each of the 42 calibration, rejection, agreement and IIP3 runs ca
 reff record of about 4.3 CPU-minutes at tt, and that record is what must shorten (doc/failures.md,
 shorter LO-running records).
 
+## Tone at LO plus 500 kHz
+
+`make offset-tone` runs the whole circuit at tt on transistors (extracted core, schematic elsewhere, the
+controller in bypass at code 32) with a 10 mV RF tone at LO plus 500 kHz from the LO's start, for 1.5 us
+of settling and one whole 500 kHz period, and prints the gain at 500 kHz to the baseband and to the mixer
+nodes. Its run of 2026-12-23 (`signoff sim records/offset_tone.toml receive --corner tt` at commit 5822786,
+one ngspice thread) had used 3 h 42 min of CPU at 05:15 and not yet ended, against about 3.6 CPU-hours
+expected at the receive testbench's 3.7 s of CPU a ns. No gain is recorded yet.
+
 ## Calibration model, 2026-12-23
 
 The model testbenches were run one corner at a time with `signoff sim signoff/fritunedpole.toml BENCH
