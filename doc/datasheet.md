@@ -141,7 +141,8 @@ The rows that are not met, and their best figures, stand on the pending list (si
 ## Gain with the tone at LO plus 500 kHz
 
 The whole circuit on transistors at tt (extracted core) with the RF tone at LO plus 500 kHz is the make
-target `offset-tone`, and its gain at 500 kHz is recorded in doc/runs.md beside the fitted 15.09 dB.
+target `offset-tone`. Its first run, of 2026-12-23, had not ended after more than 4 CPU-hours, so no gain
+at 500 kHz is recorded yet beside the fitted 15.09 dB (doc/runs.md).
 
 ## Limits of this design
 

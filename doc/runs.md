@@ -67,8 +67,9 @@ shorter LO-running records).
 controller in bypass at code 32) with a 10 mV RF tone at LO plus 500 kHz from the LO's start, for 1.5 us
 of settling and one whole 500 kHz period, and prints the gain at 500 kHz to the baseband and to the mixer
 nodes. Its run of 2026-12-23 (`signoff sim records/offset_tone.toml receive --corner tt` at commit 5822786,
-one ngspice thread) had used 3 h 42 min of CPU at 05:15 and not yet ended, against about 3.6 CPU-hours
-expected at the receive testbench's 3.7 s of CPU a ns. No gain is recorded yet.
+one ngspice thread) had used 3 h 42 min of CPU at 05:15 and 4 h 8 min at 05:41 without ending, against
+about 3.6 CPU-hours expected at the receive testbench's 3.7 s of CPU a ns. The session's end stops it, so no
+gain is recorded yet.
 
 ## Calibration model, 2026-12-23
 
