@@ -118,16 +118,26 @@ def aligned_tone_phase(time, gate, level, frequency, tone_start, edges=8):
 
 
 
-def tone_amplitude(time, value, frequency, start=None):
-    """Peak amplitude of one tone over whole periods, by a least-squares sine and cosine fit."""
+def tone_amplitude(time, value, frequency, start=None, span=None):
+    """Peak amplitude of one tone by a least-squares fit of a constant, a sine and a cosine, over the
+    whole periods of the record or, with span, over that many periods from start (half a period at
+    least, since the three terms are nearly dependent over less)."""
     time, value = _clean(time, value)
     if frequency <= 0:
         raise MeasurementError("frequency must be positive")
     first = time[0] if start is None else start
-    periods = math.floor((time[-1] - first) * frequency + 1e-9)
-    if periods < 1:
-        raise MeasurementError("record shorter than one period of the tone")
-    uniform = np.linspace(first, first + periods / frequency, 64 * periods + 1)[:-1]
+    if span is None:
+        periods = math.floor((time[-1] - first) * frequency + 1e-9)
+        if periods < 1:
+            raise MeasurementError("record shorter than one period of the tone")
+    else:
+        periods = span
+        if periods < 0.5:
+            raise MeasurementError("a fit needs half a period of the tone at least")
+        if first + periods / frequency > time[-1] * (1 + 1e-9) or first < time[0]:
+            raise MeasurementError("record shorter than the span asked for")
+    points = max(64, int(round(64 * periods)))
+    uniform = np.linspace(first, first + periods / frequency, points + 1)[:-1]
     samples = np.interp(uniform, time, value)
     angle = 2.0 * math.pi * frequency * uniform
     basis = np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle)])

@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,7 +21,7 @@ LO_HZ = 2.4e9
 LO_PERIOD = 1.0 / LO_HZ
 LO_EDGE = 30e-12
 LO_ENABLE_AT = 2e-9
-TONE_START_PERIODS = 384          # 160 ns, after the duty servo has settled
+TONE_START_PERIODS = 230          # 96 ns; the gain is within 0.02 dB of a 160 ns start
 RECORD_PERIODS = 500
 REJECTION_PERIODS = 350           # a pole within 0.1% of the 500-period fit
 BANK_FREQUENCY = 1e6
@@ -33,8 +34,8 @@ MID_SCALE = 32
 BANK_TOP = 63
 ALIGN_PERIODS = 24                # quiet run for the drivers' delay, 10 ns
 OFFSET_HZ = 500e3                 # RF tone at LO plus this, for the recorded offset-tone run
-OFFSET_SETTLE = 1.5e-6            # the complex pair's envelope decays with 0.32 us, so 1% is left
-OFFSET_RECORD_PERIODS = 1
+OFFSET_SETTLE = 1.0e-6            # the complex pair's envelope decays with 0.32 us
+OFFSET_RECORD_PERIODS = 0.5       # a linear model of the chain puts the fit 0.04 dB off after this settling
 
 # CONTROLLER TIMING
 CLOCK_PERIOD = 250e-9
@@ -243,7 +244,7 @@ def transient_deck(environment, code, phase_degrees, library, path="whole", side
         # The offset tone starts with the LO, because the servo's first 150 ns move the baseband far
         # less than the baseband's own settling does.
         tone_start = LO_ENABLE_AT
-        stop = tone_start + OFFSET_SETTLE + OFFSET_RECORD_PERIODS / offset_hz
+        stop = tone_start + OFFSET_SETTLE + OFFSET_RECORD_PERIODS / offset_hz + 4 * LO_PERIOD
     amplitude = RF_AMPLITUDE
     if phase_degrees is None:
         stop = LO_ENABLE_AT + ALIGN_PERIODS * LO_PERIOD
@@ -340,7 +341,8 @@ def offset_tone_gain(folder, environment, library):
     results = {}
     for name, (plus, minus) in {"mixer": (1, 2), "baseband": (3, 4)}.items():
         centres, means = period_means(data[keep, 0], data[keep, plus] - data[keep, minus])
-        results[name] = measure.tone_amplitude(centres, means, OFFSET_HZ, start=start) / RF_AMPLITUDE
+        results[name] = measure.tone_amplitude(centres, means, OFFSET_HZ, start=start,
+                                               span=OFFSET_RECORD_PERIODS) / RF_AMPLITUDE
     return results
 
 
@@ -534,6 +536,8 @@ def main():
         print(f"rejection_mid_db = {found['rejection_db']:.3f}")
         print(f"mixer_gain_db = {found['mixer_gain_db']:.3f}")
         print(f"biquad_gain_db = {found['biquad_gain_db']:.3f}")
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_min = {(children.ru_utime + children.ru_stime) / 60:.2f}")
         return 0
     except (BenchError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"receive: {error}", file=sys.stderr)

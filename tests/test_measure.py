@@ -82,6 +82,21 @@ def test_tone_amplitude_needs_a_period():
         measure.tone_amplitude(np.linspace(0, 0.5e-6, 100), np.zeros(100), 1e6)
 
 
+def test_tone_amplitude_over_half_a_period():
+    time = np.linspace(0, 2e-6, 4001)
+    value = -0.02 + 0.03 * np.sin(2 * math.pi * 500e3 * time + 1.1)
+    found = measure.tone_amplitude(time, value, 500e3, start=1e-6, span=0.5)
+    assert found == pytest.approx(0.03, rel=1e-3)
+
+
+def test_tone_amplitude_span_must_fit_the_record():
+    time = np.linspace(0, 2e-6, 4001)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_amplitude(time, np.sin(2 * math.pi * 500e3 * time), 500e3, start=1.5e-6, span=0.5)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_amplitude(time, np.sin(2 * math.pi * 500e3 * time), 500e3, start=0.0, span=0.25)
+
+
 def test_intercept_from_known_slope():
     # tones at -30 dBV give a fundamental at -20 dBV and products at -60 dBV: 20 dB of headroom
     assert measure.intercept_dbv(-30.0, -20.0, -60.0) == pytest.approx(-10.0)

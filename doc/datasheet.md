@@ -138,6 +138,28 @@ gave -0.3 dBVrms at tt (`signoff sim` of commit f425948), still above the limit.
 
 The rows that are not met, and their best figures, stand on the pending list (signoff/pending).
 
+## Drawn core
+
+The four cells whose parasitics set the pole are drawn by the gdstk script in layout/ and simulated from
+their extraction (capacitance only) in every run of the sign-off configuration. Each has its own sign-off
+configuration for DRC in the kit's KLayout deck, LVS and extraction; the figures are from those runs of
+2026-12-22 (doc/runs.md, drawn core) and the same runs in the sign-off run named under Results.
+
+| Cell | DRC | LVS | Area (um2) | What it holds |
+|---|---|---|---|---|
+| mixer_core | clean | match | 611 | the switch units of both outputs side by side, one side's drawn upside down so that each side's gate line and output see the same wiring |
+| replica | clean | match | 5,096 | the held-on switch pairs and the rsil copies of the source, in the order p n n p |
+| attenuator | clean | match | 63,410 | the rsil divider, its right half mirroring the left about the centre, with its capacitors |
+| cap_bank | MIM.gR only | match | 548,359 | one output's bank: the fixed section and six bits, each bit spread over the array, in a ring of dummy strips |
+
+MIM.gR is the kit's recommended limit on MIM per chip, which one bank exceeds by itself (Limits of this
+design). The pictures are drawn by layout/plot.py (`make layout-pictures`) from the build's GDS.
+
+![mixer_core](layout/mixer_core.png)
+![replica](layout/replica.png)
+![attenuator](layout/attenuator.png)
+![cap_bank](layout/cap_bank.png)
+
 ## Gain with the tone at LO plus 500 kHz
 
 The whole circuit on transistors at tt (extracted core) with the RF tone at LO plus 500 kHz is the make

@@ -334,6 +334,12 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
   window cut to 12 LO periods matched the full record within 0.04% at tt and slow, but moved
   reff_tone_error_pct at fast from -1.091% to -0.991%, the whole of a tenth of its margin. With the full
   windows it would save about 27% of the record, and it was not taken.
+- **A longer maximum step in the reff record.** The reff deck's transient takes its maximum step from its
+  20 ps print step. With a 100 ps maximum (scratch runs of the sign-off run's decks, 2026-12-23) the
+  record kept 47,312, 42,076 and 53,660 time points at tt, slow and fast against 47,352, 42,102 and
+  53,637, and took 236, 232 and 279 CPU-seconds, because the LO edges and the truncation error set the
+  steps, not the maximum. reff_error_pct moved from +0.030 to +0.038% at tt and from -0.990 to -0.933% at
+  fast. There is no saving, and it was not taken.
 - **The reff record's windows do not sit on a settled servo.** With the duty node written out, at slow the
   duty ramps about 0.6 mV a ns from 70 ns to the end at 225 ns, through both windows, and settle_ns =
   147.1 only marks where the ramp enters the band about the first window's mean. At tt the duty is flat
