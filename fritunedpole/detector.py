@@ -287,14 +287,20 @@ def detector_lines():
     ]
 
 
+def buffer_lines():
+    return [
+        "* CODE AND DETECTOR CONTROL BUFFERS",
+        *[f"xbuffer_{pin} {pin}_logic {pin} vdd_lo 0 code_buffer" for pin in DRIVEN_PINS],
+    ]
+
+
 def controller_lines(code, library, vdd_lo):
     clock_high = CLOCK_PERIOD / 2 - LOGIC_EDGE
     threshold = vdd_lo / 2
+    bridged = ["decision"] + DRIVEN_PINS
     digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
     digital_out = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     analog_in = " ".join(f"{name}_level" if name != "cmp_out" else "cmp_out" for name in LOGIC_INPUTS)
-    analog_out = " ".join(f"{name}_drive" for name in LOGIC_OUTPUTS)
-    series = [f"xrdrive_{pin} {pin}_drive {pin} 0 rsil w=1u l=40u b=0" for pin in DRIVEN_PINS]
     return [
         "* CONTROLLER STIMULI",
         f"vclk clk_level 0 pulse(0 {vdd_lo} {FIRST_EDGE - LOGIC_EDGE / 2} {LOGIC_EDGE} {LOGIC_EDGE} "
@@ -311,22 +317,27 @@ def controller_lines(code, library, vdd_lo):
         f".model controller d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.6g}",
         f"aread [{analog_in}] [{digital_in}] logic_in",
         f"alogic [{digital_in}] [{digital_out}] controller",
-        f"adrive [{digital_out}] [{analog_out}] logic_out",
-        "* a minimum gate's output resistance between the logic and each block's own receiver",
-        *series,
+        f"adrive [{' '.join(f'd_{name}' for name in bridged)}] [{' '.join(f'{name}_logic' for name in bridged)}] "
+        "logic_out",
+        "",
+        *buffer_lines(),
     ]
 
 
+def static_levels(code, vdd_lo):
+    """Detector on, filter held in reset, chopper and strobe low, and the code's bits."""
+    levels = {"det_en": vdd_lo, "chop": 0, "int_rst": vdd_lo, "strobe": 0}
+    levels.update({f"code{bit}": vdd_lo if (code >> bit) & 1 else 0 for bit in range(6)})
+    return {pin: levels[pin] for pin in DRIVEN_PINS}
+
+
 def static_control_lines(code, vdd_lo):
-    """Detector on, filter held in reset and chopper still, code from level sources through rsil."""
     return [
-        "* STATIC CONTROLS",
-        f"vdet_en det_en_drive 0 {vdd_lo}",
-        "vchop chop_drive 0 0",
-        f"vint_rst int_rst_drive 0 {vdd_lo}",
-        "vstrobe strobe_drive 0 0",
-        *[f"vcode{bit} code{bit}_drive 0 {vdd_lo if (code >> bit) & 1 else 0}" for bit in range(6)],
-        *[f"xrdrive_{pin} {pin}_drive {pin} 0 rsil w=1u l=40u b=0" for pin in DRIVEN_PINS],
+        "* STATIC CONTROLS, through rsil into the buffers",
+        *[f"v{pin} {pin}_source 0 {level}" for pin, level in static_levels(code, vdd_lo).items()],
+        *[f"xrsource_{pin} {pin}_source {pin}_logic 0 rsil w=1u l=40u b=0" for pin in DRIVEN_PINS],
+        "",
+        *buffer_lines(),
     ]
 
 
@@ -354,11 +365,11 @@ def decision_deck(environment, code, library, stand_in=False):
         ".control",
         # The controller's event-driven instances would drop trtol to 1 and double the time points.
         "set xtrtol=7",
-        "save v(filter_p) v(filter_n) v(decision_drive) v(det_en) " + " ".join(PROBES),
+        "save v(filter_p) v(filter_n) v(decision_logic) v(det_en) " + " ".join(PROBES),
         f"tran {step:.6g} {STOP:.6g} 0 {largest:.6g}",
         "let filter = v(filter_p) - v(filter_n)",
         f"meas tran filter_diff find filter at={STROBE_AT - 5e-9:.6g}",
-        f"meas tran decision_level find v(decision_drive) at={DECISION_AT:.6g}",
+        f"meas tran decision_level find v(decision_logic) at={DECISION_AT:.6g}",
         f"meas tran detector_on max v(det_en) from=0 to={STROBE_AT:.6g}",
         "set wr_singlescale",
         "wrdata nodes.txt " + " ".join(PROBES),

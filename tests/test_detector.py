@@ -146,3 +146,68 @@ def test_bank_codes_with_no_code_on_one_side_fail():
         detector.bank_codes(63, [-2, -1, 1, 2])
     with pytest.raises(BenchError):
         detector.bank_codes(0, [-2, 2])
+
+
+def test_static_levels_of_a_code_at_the_slow_supply():
+    levels = detector.static_levels(37, 1.08)
+    assert [levels[f"code{bit}"] for bit in range(5, -1, -1)] == [1.08, 0, 0, 1.08, 0, 1.08]
+    assert levels["det_en"] == 1.08 and levels["int_rst"] == 1.08
+    assert levels["chop"] == 0 and levels["strobe"] == 0
+    assert sorted(levels) == sorted(detector.DRIVEN_PINS)
+
+
+def pin_drivers(deck):
+    """For each pin the controller drives, the elements that touch its node, by their first word."""
+    drivers = {pin: [] for pin in detector.DRIVEN_PINS}
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", ".", "+")):
+            continue
+        nodes = " ".join(words[1:]).replace("[", " ").replace("]", " ").split()
+        for pin in drivers:
+            if pin in nodes:
+                drivers[pin].append(words[0])
+    return drivers
+
+
+def buffers(deck):
+    found = {}
+    for line in deck.splitlines():
+        if line.startswith("xbuffer_"):
+            name, source, pin, supply, ground, cell = line.split()
+            assert (supply, ground, cell) == ("vdd_lo", "0", "code_buffer")
+            found[pin] = source
+    return found
+
+
+def test_decision_deck_drives_every_pin_through_its_own_buffer():
+    deck = detector.decision_deck(deck_environment(), 25, "controller.so", stand_in=True)
+    assert buffers(deck) == {pin: f"{pin}_logic" for pin in detector.DRIVEN_PINS}
+    bridge = next(line for line in deck.splitlines() if line.startswith("adrive "))
+    outputs = bridge.split("[")[2].split("]")[0].split()
+    assert outputs == ["decision_logic"] + [f"{pin}_logic" for pin in detector.DRIVEN_PINS]
+    assert "find v(decision_logic)" in deck
+    for pin, elements in pin_drivers(deck).items():
+        assert f"xbuffer_{pin}" in elements
+        assert not any(element.startswith(("v", "xr", "a")) for element in elements), pin
+
+
+def test_target_deck_holds_the_buffers_from_static_levels_through_rsil():
+    deck = detector.target_deck(deck_environment(), 37)
+    assert buffers(deck) == {pin: f"{pin}_logic" for pin in detector.DRIVEN_PINS}
+    lines = deck.splitlines()
+    assert "vcode5 code5_source 0 1.2" in lines and "vcode4 code4_source 0 0" in lines
+    assert "vdet_en det_en_source 0 1.2" in lines and "vchop chop_source 0 0" in lines
+    for pin in detector.DRIVEN_PINS:
+        assert f"xrsource_{pin} {pin}_source {pin}_logic 0 rsil w=1u l=40u b=0" in lines
+    for pin, elements in pin_drivers(deck).items():
+        assert not any(element.startswith(("v", "xr")) for element in elements), pin
+
+
+def test_balance_deck_alters_the_code_sources_it_holds():
+    deck = detector.balance_deck(deck_environment())
+    sources = {line.split()[0] for line in deck.splitlines() if line.startswith("v")}
+    altered = {line.split()[1] for line in deck.splitlines() if line.startswith("alter ")}
+    assert altered == {f"vcode{bit}" for bit in range(6)}
+    assert altered <= sources
+    assert "alter vcode2 1.2" in deck.splitlines()
