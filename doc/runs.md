@@ -362,6 +362,49 @@ sign-off run of the same day.
 | attenuator error in circuit (%) | -0.124 | -0.061 | -0.027 |
 | CPU (core-minutes) | 3.58 | 6.34 | 3.56 |
 
+Since commit 3fae9b4 the testbench drives the code pins (code5 to code0) and the detector controls
+(det_en, int_rst, chop and strobe) through one code_buffer cell each, as the receive testbench and the
+whole circuit do. In the decision decks the controller's dac bridges feed the buffers' inputs. In the
+target transients and the small-signal sweep static sources feed them through rsil. We ran
+`signoff sim signoff/fritunedpole.toml detector --corner C --samples 0` for tt, slow and fast on
+2026-12-23, at the content of 3fae9b4 and, for the figures before, of 312d2ef (cap_bank, replica and
+attenuator extracted, schematic elsewhere). The machine carried a load average of 7 to 12 on its 8 cores
+from other work, so the CPU of one run moves by about 10% from run to run.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| wrong decisions at -2 and +2, before and with the buffers | 0, 0 | 0, 0 | 0, 0 |
+| balance before (codes) | +0.099 | +0.051 | +0.105 |
+| balance with the buffers (codes) | +0.098 | +0.052 | +0.099 |
+| decisions at -2, -1, +1, +2 | 1 1 0 0 | 1 1 0 0 | 1 1 0 0 |
+| target code at the tone's level | 25.037 | 10.893 | 33.568 |
+| CPU before (min) | 4.90 | 5.95 | 3.47 |
+| CPU with the buffers (min) | 4.40 | 6.40 | 3.62 |
+| time points of a decision, before | 3637 to 3659 | 3687 to 3713 | 3593 to 3619 |
+| time points of a decision, with the buffers | 3664 to 3688 | 3710 to 3745 | 3621 to 3646 |
+
+The target codes, the node amplitudes and the small-signal ratios are unchanged, the filter voltages
+move by 0.08 mV at most, and the balance by 0.006 codes. The buffers add 40 MOS to the 584 of the
+decision deck. Because the load hides a change of that size, the tt decks were also run side by side,
+one before and one with the buffers at a time, from the same run folders:
+
+| Deck at tt | CPU before (s) | CPU with the buffers (s) |
+|---|---|---|
+| decision at -2, two runs | 35.2, 35.5 | 37.6, 39.4 |
+| target transient at code 25 | 12.3 | 12.7 |
+| small-signal sweep | 46.1 | 45.0 |
+
+A decision costs about 9% more and a target transient about 3% more. Four decisions, two target
+transients, the sweep and the controller's build (12 s) sum to 3.94 CPU-minutes at tt against 3.74
+before, so the testbench grows by about 5%.
+
+The operating points now pass through r3_cmc vmax and jmax warnings in their gmin steps, on 147 rsil
+instances in each target transient at tt, on 6 at fast, on one or two in each decision and on none at
+slow. They are printed before the transient starts, and every target transient begins from the same
+solution as before at the mixer, replica, squarer and filter nodes. In the target transients at tt and
+slow the comparator's output latch, which holds its state while strobe is low, now comes up high
+instead of low, and no target figure reads it.
+
 At the crossings, with `signoff sim records/crossings.toml detector` on 2026-12-22, at commit 7bd85c8 (ss,
 1.08 V, 85 C) and at the content of cb1971f (ff, 1.32 V, -40 C), attenuator and replica extracted,
 schematic elsewhere:
