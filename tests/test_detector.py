@@ -180,8 +180,9 @@ def buffers(deck):
     return found
 
 
-def test_decision_deck_drives_every_pin_through_its_own_buffer():
-    deck = detector.decision_deck(deck_environment(), 25, "controller.so", stand_in=True)
+@pytest.mark.parametrize("stand_in", [True, False])
+def test_decision_deck_drives_every_pin_through_its_own_buffer(stand_in):
+    deck = detector.decision_deck(deck_environment(), 25, "controller.so", stand_in=stand_in)
     assert buffers(deck) == {pin: f"{pin}_logic" for pin in detector.DRIVEN_PINS}
     bridge = next(line for line in deck.splitlines() if line.startswith("adrive "))
     outputs = bridge.split("[")[2].split("]")[0].split()
