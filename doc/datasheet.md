@@ -55,10 +55,12 @@ The tone must cross zero at a rising clock edge, since each chopper phase integr
 from a clock edge. The RF input must be quiet while cal_en is high.
 
 **Capacitance at rf.** The servo's dummy mixer copies the rf node as drawn, so the servo corrects the charge
-that node carries between the outputs. Capacitance that the LNA adds at rf is not copied. By hand from the
-plan's figure (50 fF at rf is a shunt of about 6 kOhm on each side, 7% of Reff at tt), each 10 fF added
-moves Reff by about 1.4% and the calibrated pole by about 2.8%. The pole budget has about 0.9% to spare, so
-the LNA may add at most about 3 fF at rf. This bound is an estimate and was not simulated.
+that node carries between the outputs. Capacitance that the LNA adds at rf is not copied. The reff deck of
+the sign-off run at tt, rerun with 10 fF and 30 fF from rf to ground (extracted core, 2026-12-23), moved the
+mixer's Reff against the replica's from +0.03% to -1.03% and -3.26% at 12 mV, and from -0.01% to -1.08%
+and -3.20% at 50 mV, about 1.1% for each 10 fF. The detector compares the mixer node's impedance with the
+replica's, so the calibrated pole moves about twice that, 2.1% for each 10 fF. The pole budget has about
+0.9% to spare, so the LNA may add at most about 4 fF at rf.
 
 ## Bank span
 

@@ -316,6 +316,16 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
 - **A fitted negative compression could take the resistance to zero** under a large tone (tt seed 3 fitted
   c = -26 /V^2 with the first law, and its search had run 21 minutes when it was stopped). The law's
   factor is now kept above a half.
+- **The model's pole against the fit at slow** (model_pole_agreement, 2.41% at slow against the project's
+  2% in the sign-off run at d2ff4b7). The agreement testbench's fit on the fixed path ran its tone from
+  160 to 306 ns, while the model takes the mixer from the reff record's windows at 150 to 170 and 200 to
+  225 ns, and at slow the servo's duty is still ramping through both. Taking the model's resistance at
+  one level in place of the chord between the two, from the same run's figures, did not help: the 12 mV
+  level gave 0.54, 4.79 and 1.36% at tt, slow and fast, the 50 mV level 1.00, 2.98 and 1.38%. With the
+  fit's tone at 96 ns (the receive's shorter start above) the fit's record spans 96 to 242 ns and covers
+  both windows, and the row gave 1.12, 1.93 and 0.99% (`signoff sim signoff/fritunedpole.toml agreement
+  --corner C --samples 0` at the content of c462804). It is met at slow by 0.07%, because the two now see
+  the ramping servo over the same stretch, not because the servo settles. The servo's next cut is the fix.
 - **The bank's pair law missed code 63 by 0.025% with mismatch** (tt seed 3), over its 0.02% check, and
   the case gave no figure. The check allows 0.1% now, a tenth of the smallest LSB.
 
@@ -334,6 +344,15 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
   window cut to 12 LO periods matched the full record within 0.04% at tt and slow, but moved
   reff_tone_error_pct at fast from -1.091% to -0.991%, the whole of a tenth of its margin. With the full
   windows it would save about 27% of the record, and it was not taken.
+- **The receive tone from 96 ns (taken).** The receive record ran 160 ns of LO before the tone. With the
+  tone at 96 ns and the 500-period record unchanged (`signoff sim signoff/fritunedpole.toml receive
+  --corner C --samples 0`, 2026-12-23) the gain was 15.087, 15.093 and 15.181 dB at tt, slow and fast
+  against 15.089, 15.111 and 15.180, at most 0.02 dB apart against a margin of 5 dB, and the untrimmed
+  pole moved 0.03%, 0.26% and 0.17%. The record is 316 ns in place of 380, about 17% less CPU. At tt the
+  servo settles at 73 ns, before the tone. At slow and fast the tone starts inside its 8 mV band's
+  approach (147 and 126 ns in the reff record), so there the receive sees the servo's tail, as it already
+  saw its slow ramp. A record of 350 periods was also run and not taken, because the specification asks
+  for about 500 LO cycles (15.085, 15.085 and 15.162 dB).
 - **A longer maximum step in the reff record.** The reff deck's transient takes its maximum step from its
   20 ps print step. With a 100 ps maximum (scratch runs of the sign-off run's decks, 2026-12-23) the
   record kept 47,312, 42,076 and 53,660 time points at tt, slow and fast against 47,352, 42,102 and

@@ -64,12 +64,59 @@ shorter LO-running records).
 ## Tone at LO plus 500 kHz
 
 `make offset-tone` runs the whole circuit at tt on transistors (extracted core, schematic elsewhere, the
-controller in bypass at code 32) with a 10 mV RF tone at LO plus 500 kHz from the LO's start, for 1.5 us
-of settling and one whole 500 kHz period, and prints the gain at 500 kHz to the baseband and to the mixer
-nodes. Its run of 2026-12-23 (`signoff sim records/offset_tone.toml receive --corner tt` at commit 5822786,
-one ngspice thread) had used 3 h 42 min of CPU at 05:15 and 4 h 8 min at 05:41 without ending, against
-about 3.6 CPU-hours expected at the receive testbench's 3.7 s of CPU a ns. The session's end stops it, so no
-gain is recorded yet.
+controller in bypass at code 32) with a 10 mV RF tone at LO plus 500 kHz from the LO's start, and prints
+the gain at 500 kHz to the baseband and to the mixer nodes from a sine fit over half a 500 kHz period
+after 1 us of settling. A linear model of the mixer's pole and the biquad puts that fit 0.04 dB from the
+settled gain, against 0.005 dB for the first version's 1.5 us and whole period. The first version (3.5 us
+of record, commit 5822786) had used more than 4 CPU-hours without ending when it was stopped, and a
+second start of it on 2026-12-23 was stopped after 33 CPU-minutes, when the 2 us record replaced it.
+
+RESULT_PLACEHOLDER
+
+## Shorter records, 2026-12-23
+
+We ran each testbench below with `signoff sim signoff/fritunedpole.toml BENCH --corner C --samples 0`
+(extracted core, schematic elsewhere) on 2026-12-23, with the machine's 8 cores shared with other runs.
+CPU is the testbench's own count of its child processes.
+
+The receive testbench's tone started 160 ns after the LO. From 96 ns, with the 500-period record kept:
+
+| Corner | Gain before (dB) | Gain from 96 ns (dB) | Untrimmed pole before (MHz) | From 96 ns (MHz) |
+|---|---|---|---|---|
+| tt | 15.089 | 15.087 | 0.8967 | 0.8964 |
+| slow | 15.111 | 15.093 | 0.6821 | 0.6839 |
+| fast | 15.180 | 15.181 | 1.0469 | 1.0451 |
+
+The record shrinks from 380 to 316 ns with the alignment run, and the gain moves 0.018 dB at most. The
+rejection and agreement testbenches use the same start on the fixed path:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| rejection at the searched code (dB), before and from 96 ns | 41.777 | 43.869 | 39.256, 39.272 |
+| model corner against transistors (%), before and from 96 ns | 0.425, 0.414 | 1.221, 0.995 | 0.487, 0.328 |
+| model pole against the fit (%), before and from 96 ns | 1.145, 1.116 | 2.411, 1.930 | 1.383, 0.986 |
+| agreement CPU (min), before and from 96 ns | 8.38, 7.03 | 8.32, 6.99 | 9.87, 8.48 |
+| rejection CPU (min), before and from 96 ns | | | 12.65, 8.54 |
+
+The agreement testbench's fit now runs from 96 to 242 ns, over both of the reff record's windows, so at
+slow the model and the fit see the servo's ramp over the same stretch (doc/failures.md, calibration
+model). The reff record itself took 47,312, 42,076 and 53,660 time points at tt, slow and fast with a
+100 ps maximum step against 47,352, 42,102 and 53,637 with its 20 ps, so the step is set by the LO's
+edges and gives no saving.
+
+## Capacitance at rf, 2026-12-23
+
+The reff deck of the sign-off run at d2ff4b7 (calibration testbench's folder at tt, extracted core), run
+again by hand with ngspice with a capacitor from rf to ground, about 225 CPU-seconds each:
+
+| Added at rf | reff_error_pct (12 mV) | reff_tone_error_pct (50 mV) | reff_incremental_error_pct |
+|---|---|---|---|
+| none (sign-off run) | +0.030 | -0.012 | -0.028 |
+| 10 fF | -1.029 | -1.082 | -1.101 |
+| 30 fF | -3.257 | -3.201 | -3.185 |
+
+The replica's figures do not move, since it has no rf node. The datasheet takes about 1.1% of Reff, and
+twice that of calibrated pole, for each 10 fF.
 
 ## Calibration model, 2026-12-23
 
