@@ -77,27 +77,28 @@ xcrf rfd vss cap_cmim w=1.83u l=1.83u
 * HELD-ON COPIES
 * Four series pairs of the 1.75 um unit a side conduct like two units, half the dummy switch,
 * at four times that gate area, and the source is twice the dummy's. The replica is built the
-* same way, so both static switches carry the same systematic error.
-xcp0a yp hold cp0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp0b cp0 hold cmp vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp1a yp hold cp1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp1b cp1 hold cmp vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp2a yp hold cp2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp2b cp2 hold cmp vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp3a yp hold cp3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcp3b cp3 hold cmp vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xrcp0 cmp cpr vss rsil w=0.5u l=56.4u b=0
-xrcp1 cpr vcm vss rsil w=0.5u l=56.4u b=0
-xcn0a yn hold cn0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn0b cn0 hold cmn vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn1a yn hold cn1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn1b cn1 hold cmn vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn2a yn hold cn2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn2b cn2 hold cmn vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn3a yn hold cn3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xcn3b cn3 hold cmn vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xrcn0 cmn cnr vss rsil w=0.5u l=56.4u b=0
-xrcn1 cnr vcm vss rsil w=0.5u l=56.4u b=0
+* same way, with the pairs at the vcm end, so both static switches carry the same systematic
+* error.
+xrcp0 yp cpr vss rsil w=0.5u l=56.4u b=0
+xrcp1 cpr cmp vss rsil w=0.5u l=56.4u b=0
+xcp0a cmp hold cp0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp0b cp0 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp1a cmp hold cp1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp1b cp1 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp2a cmp hold cp2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp2b cp2 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp3a cmp hold cp3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcp3b cp3 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xrcn0 yn cnr vss rsil w=0.5u l=56.4u b=0
+xrcn1 cnr cmn vss rsil w=0.5u l=56.4u b=0
+xcn0a cmn hold cn0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn0b cn0 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn1a cmn hold cn1 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn1b cn1 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn2a cmn hold cn2 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn2b cn2 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn3a cmn hold cn3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xcn3b cn3 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 
 * HOLD CAPACITORS
 * 4 pF each. The rf node's 17 fF is shared with these outputs at every edge, and with 1 pF the

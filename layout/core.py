@@ -248,18 +248,18 @@ def replica():
             taps.append(tap(cell, x, 0.0, 0.78, REPLICA_UNIT_W, "vss"))
             x += 1.4
         for side in ("p", "n"):
-            nets = [f"rep_{side}", None, f"mid_{side}"]
+            nets = [f"mid_{side}", None, "vcm"]
             found, length = mos(cell, x, 0.0, REPLICA_UNIT_W, 2, nets if i % 2 == 0 else nets[::-1], "hold")
             pins += found
             x += length + 0.6
     taps += [tap(cell, -2.0, 0.0, 0.78, REPLICA_UNIT_W, "vss"), tap(cell, x, 0.0, 0.78, REPLICA_UNIT_W, "vss")]
     x += 3.0
 
-    # rsil copies of the source, p n n p
+    # rsil copies of the source, p n n p, from the outputs to the pairs
     width, length = REPLICA_RES
     heads, tops = [], []
     for side, k in (("p", 0), ("n", 0), ("n", 1), ("p", 1)):
-        bottom = f"mid_{side}" if k == 0 else "vcm"
+        bottom = f"rep_{side}" if k == 0 else f"mid_{side}"
         found = rsil(cell, x, 0.0, width, length, bottom, f"end_{side}")
         heads.append(found[0])
         tops.append(found[1])

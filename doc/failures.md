@@ -339,55 +339,56 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
   147.1 only marks where the ramp enters the band about the first window's mean. At tt the duty is flat
   from 140 to 172 ns, but rises about 10 mV after the step to the 50 mV level. Open, with the servo.
 
-## Replica compression at slow (tried, not taken)
+## Replica compression at slow
 
 DC decks of the replica, the servo's held-on copy and the mixer's switch held on with its 200 ohm source
 (scratch, no LO, gates at vdd_lo), and the calibration testbench's nominal case at each corner,
-`signoff sim signoff/fritunedpole.toml calibration --corner C --samples 0 --at temp=T --schematic -j 1`
-on 2026-12-23. All figures are from the schematics, which put the mixer 1.4% above the replica at tt
-where the extracted core gives +0.03%, so only the differences between runs carry over.
+`signoff sim signoff/fritunedpole.toml calibration --corner C --samples 0 --at temp=T -j 1`, on the
+extracted core and with `--schematic`, on 2026-12-23.
 
 - **The replica's switch sits where the mixer's does.** The mixer's switch also runs from the output to
   rf, which reaches vcm through the 200 ohm source, and the far side of either switch follows the output
   by the source's share of the path (0.56 at slow, 0.78 at tt, 0.84 at fast). Per side, the replica's DC
-  curve equals twice the mixer's on path within 0.3% over 60 mV either way. Fitted as R(v) = r0 (1 + a v + b v^2), both give
-  r0 = 566.3 ohm and a = 2.11 /V at slow, with b = 8.4 and 8.9 /V^2. The switch pair reads 156 ohm at
-  -50 mV and 279 ohm at +50 mV about its 208 ohm, because at slow its gate is only a little above threshold
-  (gm/ID about 7.4 at 0.78 V in the slow table, 4.0 at 0.90 V at tt and 2.5 at 1.02 V at fast).
+  curve equals twice the mixer's on path within 0.3% over 60 mV either way. Fitted as
+  R(v) = r0 (1 + a v + b v^2), both give r0 = 566.3 ohm and a = 2.11 /V at slow, with b = 8.4 and
+  8.9 /V^2. The switch pair reads 156 ohm at -50 mV and 279 ohm at +50 mV about its 208 ohm, because at
+  slow its gate is only a little above threshold (gm/ID about 7.4 at 0.78 V in the slow table, 4.0 at
+  0.90 V at tt and 2.5 at 1.02 V at fast).
+- **The replica is driven by a current and the mixer by a voltage.** A current moves the replica's
+  resistance as b + a^2, while the mixer's 25 ohm voltage drive moves it as b - a^2. Between 12 and 50 mV
+  the held-on path moves +3.23% under current drive and +1.03% under voltage drive at slow.
 - **The reff testbench drives the replica harder than the mixer at slow.** Its test currents come from
-  fixed voltages through about 17.5 kohm of rsil at slow, into a replica 15% above its tt value. The
-  replica then sits at 15.7 and 68.5 mV a side, where the mixer sits at 12.0 and 50.1 mV. It is also
-  driven by a current, which moves it as b + a^2, while the mixer's 25 ohm voltage drive moves it as
-  b - a^2. The replica moved +6.28% between the levels and the switching mixer +2.35%. In a copy of the deck
-  whose test voltages put the replica at the mixer's levels, the replica moved +3.16% and
-  reff_tone_error_pct was -0.90% in place of -3.94%. At tt and fast the two sets of levels agree within
-  5%.
-- **The switching mixer compresses more than its switch held on.** From 12 to 50 mV the switching mixer
-  moved +2.35%, +1.03% and +0.28% at slow, tt and fast. Its held-on path under the same drive moves
-  +1.03%, +0.32% and +0.10%, and the rest comes from the edges, where the gates sit near threshold. At tt
-  and fast the replica moved +0.50% and +0.12%, less than the mixer.
-- **Switches at the vcm end.** Both rsil copies were moved to the output and the series pairs to the vcm
-  end, in the replica and in the servo's held-on copy alike, so a level moves only the switch's own drop.
-  r0 is unchanged. Between 12 and 50 mV with current drive the replica moves +0.29% in place of +3.23% at
-  slow (+0.01% at tt), and the copy between 5 and 20 mV +0.05% in place of +0.46%, which the settled
-  mixer inherits. The calibration testbench gave:
+  fixed voltages through about 17.5 kohm of rsil at slow, into a replica 15% above its tt value, so the
+  replica sits at 15.7 and 68.5 mV a side where the mixer sits at 12.0 and 50.1 mV. There it moved +6.28%
+  and the extracted mixer +1.75%. In a copy of the deck whose test voltages put the replica at the
+  mixer's levels, the replica moved +3.16% and reff_tone_error_pct was -2.48% in place of -5.47%. At tt
+  and fast the two sets of levels agree within 5%.
+- **The schematic mixer compresses more than the extracted one.** From 12 to 50 mV the schematic mixer
+  moved +2.35%, +1.03% and +0.28% at slow, tt and fast, the extracted mixer +1.75% and +0.46% at slow
+  and tt. On the schematics the change below made the slow tone figure +1.23% from -3.94% and tt +2.38%
+  from +1.96%, which at first read as an overshoot. The extracted core, which the sign-off simulates,
+  reads as in the table.
+
+The series pairs of the replica and of the servo's held-on copy now sit at the vcm end, with both rsil
+copies between the output and the pairs, so a level moves only the switch's own drop and not its source.
+r0 is unchanged. Between 12 and 50 mV under current drive the replica moves +0.29% in place of +3.23% at
+slow and +0.01% at tt, and the copy between 5 and 20 mV +0.05% in place of +0.46%, which the settled
+mixer inherits. The calibration testbench on the extracted core gave:
 
 | Corner | | reff_error_pct | reff_tone_error_pct | reff_incremental_error_pct | settle_ns | code | pole_mhz |
 |---|---|---|---|---|---|---|---|
-| slow | before | -0.245 | -3.936 | -5.035 | 168.9 | 12 | 1.0135 |
-| slow | after | -0.441 | +1.233 | +1.773 | 149.2 | 14 | 0.9749 |
-| tt | before | +1.429 | +1.964 | +2.132 | 75.4 | 27 | 0.9484 |
-| tt | after | +1.380 | +2.378 | +2.696 | 73.3 | 27 | 0.9496 |
-| fast | before | +0.778 | +0.933 | +0.981 | 126.6 | 35 | 0.9730 |
-| fast | after | +0.713 | +0.957 | +1.034 | 126.2 | 35 | 0.9741 |
+| slow | before | -1.265 | -5.470 | -6.727 | 147.1 | 10 | 1.0654 |
+| slow | after | -1.294 | -0.289 | +0.031 | 144.6 | 13 | 1.0003 |
+| tt | before | +0.030 | -0.012 | -0.028 | 72.9 | 25 | 0.9929 |
+| tt | after | +0.041 | +0.403 | +0.518 | 70.8 | 25 | 0.9943 |
+| fast | before | -0.990 | -1.091 | -1.123 | 125.8 | 33 | 1.0148 |
+| fast | after | -0.847 | -0.999 | -1.047 | 125.8 | 33 | 1.0157 |
 
-The change was not taken. The slow tone figure changed sign and left the 1% bound on the other side
-(+1.46% with the replica at the mixer's levels), tt moved further out, and the model's calibrated pole at
-slow went from 1.0135 to 0.9749 MHz. The replica would compress a tenth as much as the switching mixer or
-less at every corner, where today at equal levels it compresses a third more at slow and half as much at
-tt. What the reff rows need first is the test level (the replica at the mixer's levels, or at the 35 mV
-that the detector gives it) and a 1 MHz tone in place of the DC levels, since the replica is
-current-driven in the detector and the mixer node carries the bank. Taking the change would redraw the
-replica in layout/core.py: each pair's outer diffusions go to mid and vcm in place of rep and mid, the
-first rsil bar of each side starts at rep and the second ends at mid. The single-copy fault's patch would
-follow the new resistor lines, and signoff/replica.toml would be run again.
+The change was taken. The replica's layout in layout/core.py follows it (each pair's outer diffusions on
+mid and vcm, the first rsil bar of each side from rep, the second to mid), the replica's own sign-off
+passes DRC, LVS, extraction and its resistance row at all three corners (477.3 to 570.6 ohm), and the single-copy fault's
+patch follows the new resistor lines. The 12 mV figure at slow and fast stays open with the servo's
+range. Note that the reff rows are still DC stand-ins. The replica now barely compresses while the
+mixer moves 1.5% between the levels at slow, and the detector drives the replica by a current at 35 mV
+with the mixer node carrying the bank, so the row with a 1 MHz tone at those levels is what confirms
+the change.
