@@ -76,6 +76,9 @@ save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(det_en) v(int_rst) 
 * Event-driven instances drop trtol to 1, which doubles the time points. Keep the analog 7.
 set xtrtol=7
 * Averaged over 50 whole LO periods once the servo has had its 150 ns to settle (lo_en at 1 ns).
+* reltol 1e-3 moved the power by +0.045% at tt, -0.19% at slow and +0.16% at ff -40 C against 1e-4,
+* far inside a tenth of the row's margin, at about 60% of the CPU.
+option reltol=1e-3
 tran 10p 172n 0 10p
 let supply = -i(vdd)*v(vdd) - i(vdd_lo)*v(vdd_lo)
 meas tran power_w avg supply from=151.5n to=171.66n

@@ -3,7 +3,7 @@ duty servo closed-loop step with the switching dummy in the loop
 .param lo_period={1/2.48e9}
 .param edge=30p
 .param t_enable=1n
-.param t_step=130n
+.param t_step=160n
 
 * SUPPLIES, REFERENCE AND BIAS
 vdd vdd 0 {vdd}
@@ -66,13 +66,13 @@ cw_duty duty 0 5f
 
 .control
 save v(duty) v(step_source) v(lo_p_source) i(vmeter_lo) i(vmeter_servo) v(vdd) v(vdd_lo)
-tran 20p 230n
+tran 20p 260n
 
 * Drivers and servo over 50 whole LO periods, settled and before the step.
 let drive_power = i(vmeter_lo)*v(vdd_lo)
 let servo_power = i(vmeter_servo)*v(vdd)
-meas tran drive_avg avg drive_power from=109.839n to=130n
-meas tran servo_avg avg servo_power from=109.839n to=130n
+meas tran drive_avg avg drive_power from=139.839n to=160n
+meas tran servo_avg avg servo_power from=139.839n to=160n
 let drive_power_mw = 1e3*drive_avg
 let servo_power_mw = 1e3*servo_avg
 let loop_power_mw = drive_power_mw + servo_power_mw

@@ -104,6 +104,18 @@ model). The reff record itself took 47,312, 42,076 and 53,660 time points at tt,
 100 ps maximum step against 47,352, 42,102 and 53,637 with its 20 ps, so the step is set by the LO's
 edges and gives no saving.
 
+The power testbench was run at reltol 1e-3 and 1e-4 (`signoff sim signoff/fritunedpole.toml power
+--corner C --samples 0`, with `--at temp=-40` for ff at -40 C), CPU from the time of each run:
+
+| Case | Power at 1e-4 (mW) | At 1e-3 (mW) | Change | CPU at 1e-4, 1e-3 (s) |
+|---|---|---|---|---|
+| tt | 1.95401 | 1.9549 | +0.045% | 638, 374 |
+| slow | 1.4468 | 1.4440 | -0.19% | 641, 341 |
+| ff, -40 C | 2.3547 | 2.3585 | +0.16% | 951 (loaded), 385 |
+
+A tenth of the row's margin at tt is 0.055 mW (2.8%), so the power deck now runs at 1e-3. The other
+decks keep 1e-4.
+
 ## Capacitance at rf, 2026-12-23
 
 The reff deck of the sign-off run at d2ff4b7 (calibration testbench's folder at tt, extracted core), run
