@@ -325,7 +325,8 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
   fit's tone at 96 ns (the receive's shorter start above) the fit's record spans 96 to 242 ns and covers
   both windows, and the row gave 1.12, 1.93 and 0.99% (`signoff sim signoff/fritunedpole.toml agreement
   --corner C --samples 0` at the content of c462804). It is met at slow by 0.07%, because the two now see
-  the ramping servo over the same stretch, not because the servo settles. The servo's next cut is the fix.
+  the ramping servo over the same stretch, not because the servo settles. The servo's next cut is the fix. With the replica's switches moved to the vcm end (later the same day)
+  the CI run of 7729a1b gave 2.119% at slow, a miss again; that is the third recorded attempt.
 - **The bank's pair law missed code 63 by 0.025% with mismatch** (tt seed 3), over its 0.02% check, and
   the case gave no figure. The check allows 0.1% now, a tenth of the smallest LSB.
 

@@ -71,7 +71,11 @@ settled gain, against 0.005 dB for the first version's 1.5 us and whole period. 
 of record, commit 5822786) had used more than 4 CPU-hours without ending when it was stopped, and a
 second start of it on 2026-12-23 was stopped after 33 CPU-minutes, when the 2 us record replaced it.
 
-RESULT_PLACEHOLDER
+The run of commit c462804 (`make offset-tone`, started 08:08 on 2026-12-23, one ngspice thread, ended
+before 12:22) printed 15.862 dB to the baseband and 0.688 dB to the mixer nodes at 500 kHz (extracted
+core, schematic elsewhere). The fitted figure of the receive testbench at tt is 15.09 dB. The 0.77 dB gap
+was not looked into. `make offset-tone` exits 1 after printing, because its configuration includes the
+gain rows, which this run does not print.
 
 ## Shorter records, 2026-12-23
 
