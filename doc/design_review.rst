@@ -161,9 +161,10 @@ none) and the test or run that covers it.
    * - The replica compresses where the mixer does not: 6% against 1% from 12 to 50 mV at slow, 11% of
        pole, which the detector's held-on stand-in cannot see.
      - high
-     - Open. The model takes the replica's compression and the mixer's resistance at both levels from each
-       case's settled run, so the calibrated pole shows it (about 6% high at slow). The comparison with a
-       real 1 MHz tone is planned.
+     - The replica and the servo's held-on copy now carry their switch pairs at the vcm end. At slow the
+       replica had read 6.3% between the reff deck's levels because its current feed put it at 15.7 and
+       68.5 mV a side and its gate drive is low; after the move reff_tone_match is -0.29% at slow and the
+       calibrated pole 1.000 MHz (CI run at 7729a1b). The comparison with a real 1 MHz tone is still open.
      - reff_tone_match, calibrated_pole rows
    * - A reversal of the full offset current at a 5 MHz crossover ripples Reff by about 5% and folds a 5
        MHz blocker onto DC.
@@ -190,8 +191,8 @@ none) and the test or run that covers it.
    * - The CPU table left out the calibration's detector runs, about 116 core-minutes more.
      - medium
      - Each case's detector parameters come from short block runs (about 25 s at tt), and the reff figures
-       from the calibration testbench's own settled runs. The settled run itself (about 5 minutes a case)
-       still puts CI above the table, which is on the pending list.
+       from the calibration testbench's own settled runs. The settled run itself (about 4 minutes a case)
+       still puts CI above the table: about 332 CPU-minutes at 7729a1b against 210, on the pending list.
      - each testbench's CPU at tt and the CI wall time in doc/runs.md
    * - The settling row passes at slow on a node still drifting: the duty ramps about 0.55 mV a ns to the
        end of the record.

@@ -37,8 +37,9 @@ Two choices set this design apart from a passive mixer driven by a small sine:
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit d2ff4b7 on 2026-12-23, whose whole-circuit
-sign-off ended SIGNOFF OPEN (doc/runs.md). The four drawn cells (mixer_core, replica, attenuator and
+The figures below come from `.ci/run` on a fresh clone of commit 7729a1b on 2026-12-23 (doc/runs.md). Its
+whole-circuit sign-off ended SIGNOFF FAIL on one row whose pending entry had been dropped too early
+(model_pole_agreement at slow), which is back on the pending list. The four drawn cells (mixer_core, replica, attenuator and
 cap_bank) are simulated from their extracted layouts, and every other block from its schematic with
 junction areas and estimated wire loads. "Model" rows come from the Verilog-A model with the controller
 through d_cosim, whose parameters come from block runs on the same netlists at the same corner and seed.
@@ -46,32 +47,32 @@ Rows marked open stand on the pending list with their reasons.
 
 | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.09 dB | 15.11 dB | 15.18 dB | met |
-| Mixer pole after calibration (model) | 0.92 to 1.08 MHz | 0.993 (code 25) | 1.065 (code 10) | 1.015 (code 33) | met |
-| The same at -40 C and 85 C (model) | 0.92 to 1.08 MHz | 0.993, 0.982 | 1.065, 1.021 | 1.016, 1.015 | met |
-| The same over 8 mismatch seeds (model) | 0.92 to 1.08 MHz | 0.804 to 1.134 | 0.872 to 1.256 | 0.903 to 1.118 | open |
+| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.07 dB | 15.07 dB | 15.18 dB | met |
+| Mixer pole after calibration (model) | 0.92 to 1.08 MHz | 0.994 (code 25) | 1.000 (code 13) | 1.016 (code 33) | met |
+| The same at -40 C and 85 C (model) | 0.92 to 1.08 MHz | 0.994, 0.983 | 1.000, 1.004 | 1.018, 1.016 | met |
+| The same over 8 mismatch seeds (model) | 0.92 to 1.08 MHz | 0.790 to 1.170 | 0.817 to 1.169 | 0.903 to 1.114 | open |
 | Calibration time (model; 50 us stretch) | at most 100 us | 21.6 us | 21.6 us | 21.6 us | met |
-| Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB | 43.9 dB | 39.3 dB | met |
-| Out-of-band IIP3, 5.0 and 10.5 MHz (model) | at least -15 dBVrms | +7.6 dBVrms | +4.4 dBVrms | +9.0 dBVrms | met |
-| Model corner against transistors, code 32 | within 5% | 0.43% | 1.22% | 0.49% | met |
-| Model pole against the transistor fit, code 32 (project row) | within 2% | 1.15% | 2.41% | 1.38% | open at slow |
+| Rejection at 5 MHz at the searched code | at least 32 dB | 41.7 dB | 44.3 dB | 39.3 dB | met |
+| Out-of-band IIP3, 5.0 and 10.5 MHz (model) | at least -15 dBVrms | +7.6 dBVrms | +5.2 dBVrms | +9.0 dBVrms | met |
+| Model corner against transistors, code 32 | within 5% | 0.51% | 1.07% | 0.34% | met |
+| Model pole against the transistor fit, code 32 (project row) | within 2% | 1.39% | 2.12% | 1.02% | open at slow |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | met |
-| Detector balance at the tone's level (project row) | within 1 code | +0.10 | +0.05 | +0.11 | met |
+| Detector balance at the tone's level (project row) | within 1 code | +0.03 | -0.11 | +0.06 | met |
 | CMFB phase margin, worst loop | at least 50 deg | 90.1 deg | 90.4 deg | 89.8 deg | met |
-| Duty servo phase margin, from the closed loop's step | at least 50 deg | 56.9 deg | no fit | no fit | open at slow and fast |
+| Duty servo phase margin, from the closed loop's step | at least 50 deg | 54.7 deg | no fit | no fit | open at slow and fast |
 | Start-up to every common mode within 10 mV | at most 10 us | 1.68 us | 2.01 us | 1.53 us | met |
 | Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | met |
 | Input noise at 500 kHz, estimate from .noise (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | | | met |
-| Mixer Reff against the replica, 12 mV (project row) | within 0.5% | +0.03% | -1.26% | -0.99% | open at slow and fast |
-| The same at 50 mV DC, the tone's peak (project row) | within 1% | -0.01% | -5.47% | -1.09% | open at slow and fast |
-| The same over 8 mismatch seeds at tt (project row) | within 1% | -8.6% to +4.7% | | | open |
-| Servo settling after lo_en (project row) | at most 150 ns | 73 ns | 147 ns | 126 ns | met |
+| Mixer Reff against the replica, 12 mV (project row) | within 0.5% | +0.04% | -1.29% | -0.85% | open at slow and fast |
+| The same at 50 mV DC, the tone's peak (project row) | within 1% | +0.40% | -0.29% | -1.00% | met |
+| The same over 8 mismatch seeds at tt (project row) | within 1% | -8.4% to +4.0% | | | open |
+| Servo settling after lo_en (project row) | at most 150 ns | 71 ns | 145 ns | 126 ns | met |
 | Controller testbench failures, unknown outputs after reset | none | 0, 0 | | | met |
 | Flow violations; worst slack at slow and fast with 5% derate | 0; at least 0 ns | 0; 0.342 ns; 0.112 ns | | | met |
 
-At code 32 the untrimmed mixer pole of the model's block runs is 0.883 MHz at tt, 0.696 MHz at slow and
-1.031 MHz at fast, and over the four process and temperature ends it spans 0.555 MHz (ss, 85 C) to
-1.460 MHz (ff, -40 C), where the small-signal target lies 3.7 codes above code 0 and 1.5 codes below
+At code 32 the untrimmed mixer pole of the model's block runs is 0.885 MHz at tt, 0.701 MHz at slow and
+1.032 MHz at fast, and over the four process and temperature ends it spans 0.561 MHz (ss, 85 C) to
+1.462 MHz (ff, -40 C), where the small-signal target lies 4.1 codes above code 0 and 1.4 codes below
 code 63. The datasheet (doc/datasheet.md) gives the curves.
 
 The four drawn cells pass DRC and LVS, except that the bank exceeds the kit's recommended MIM area on a
@@ -108,7 +109,7 @@ Verilog-A model of the pole, detector and biquad, `make logic` and `make reset`
 run the controller's testbench and reset test, `make flow` takes it through OpenROAD (about a
 minute and a half), `make signoff` runs the whole sign-off, and `.ci/run` does what CI does. `make detector-full-lo` runs the detector's decision pair
 with the LO running, which takes several CPU-hours a decision and is recorded in doc/runs.md, never run in
-CI, and `make offset-tone` runs the whole circuit with the RF tone at LO plus 500 kHz (several CPU-hours,
+CI, and `make offset-tone` runs the whole circuit with the RF tone at LO plus 500 kHz (a few CPU-hours,
 recorded there too). `python3 doc/plots.py` draws the datasheet's curves from a sign-off run's folder. records/crossings.toml holds the corners beyond the sign-off corners, run by hand with `signoff sim`.
 
 ## Layout of the repository

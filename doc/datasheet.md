@@ -65,11 +65,11 @@ replica's, so the calibrated pole moves about twice that, 2.1% for each 10 fF. T
 ## Bank span
 
 The specification asks for a bank of about 2.3:1. The passives alone spread 2.41:1 over process and
--40 to 85 C, and with the switch the untrimmed pole runs from about 0.55 MHz (slow process, 85 C) to
+-40 to 85 C, and with the switch the untrimmed pole runs from about 0.56 MHz (slow process, 85 C) to
 1.46 MHz (fast process, -40 C) at mid-scale in the model's block runs below, so a 2.3:1 bank cannot reach
 both ends. The bank is a fixed section of 32 units plus 6 binary bits of 5.47 pF units, C(63)/C(0) = 3.0
-(180.0 to 538.1 pF on each side at tt, extracted), and the target code at the two ends lies 3.7 codes above code 0
-and 1.5 codes below code 63.
+(180.0 to 538.1 pF on each side at tt, extracted), and the target code at the two ends lies 4.1 codes above code 0
+and 1.4 codes below code 63.
 
 ## Untrimmed spread
 
@@ -78,13 +78,13 @@ pole at code 32 before calibration, and the code at which its small-signal pole 
 
 | Case | Pole at code 32 (MHz) | Target code |
 |---|---|---|
-| tt, 1.2 V, 27 C | 0.883 | 25 |
-| tt, -40 C | 1.055 | 36 |
-| tt, 85 C | 0.766 | 18 |
-| slow (ss, 1.08 V, -40 C, wcs passives) | 0.696 | 12.7 |
-| ss, 1.08 V, 85 C, wcs passives | 0.555 | 3.7 |
-| ff, 1.32 V, -40 C, bcs passives | 1.460 | 61.5 |
-| fast (ff, 1.32 V, 85 C, bcs passives) | 1.031 | 34.0 |
+| tt, 1.2 V, 27 C | 0.885 | 24.7 |
+| tt, -40 C | 1.057 | 35.6 |
+| tt, 85 C | 0.767 | 17.2 |
+| slow (ss, 1.08 V, -40 C, wcs passives) | 0.701 | 13.0 |
+| ss, 1.08 V, 85 C, wcs passives | 0.561 | 4.1 |
+| ff, 1.32 V, -40 C, bcs passives | 1.462 | 61.6 |
+| fast (ff, 1.32 V, 85 C, bcs passives) | 1.032 | 34.0 |
 
 ![Untrimmed pole against code at the four ends](datasheet/spread.png)
 
@@ -107,7 +107,7 @@ biquad fitted from its transistor .ac at that corner.
 
 ## Results
 
-Every figure comes from the sign-off run of `.ci/run` on a fresh clone of commit d2ff4b7, 2026-12-23
+Every figure comes from the sign-off run of `.ci/run` on a fresh clone of commit 7729a1b, 2026-12-23
 (doc/runs.md). "Extracted" means that mixer_core, replica, attenuator and cap_bank are simulated from their
 drawn layouts (capacitance only), the rest as schematic with junction areas and estimated wire loads.
 "Model" means the Verilog-A model with the controller through d_cosim, with every parameter from block runs
@@ -115,18 +115,18 @@ on those netlists at the same corner and seed.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.09 dB | 15.11 dB | 15.18 dB | extracted |
-| Mixer pole after calibration | 0.92 to 1.08 MHz | 0.993 | 1.065 | 1.015 | model |
-| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 0.993, 0.982 | 1.065, 1.021 | 1.016, 1.015 | model |
-| The same over 8 mismatch seeds | 0.92 to 1.08 MHz | 0.804 to 1.134 | 0.872 to 1.256 | 0.903 to 1.118 | model (missed) |
+| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.07 dB | 15.07 dB | 15.18 dB | extracted |
+| Mixer pole after calibration | 0.92 to 1.08 MHz | 0.994 | 1.000 | 1.016 | model |
+| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 0.994, 0.983 | 1.000, 1.004 | 1.018, 1.016 | model |
+| The same over 8 mismatch seeds | 0.92 to 1.08 MHz | 0.790 to 1.170 | 0.817 to 1.169 | 0.903 to 1.114 | model (missed) |
 | Calibration time | at most 100 us (50 us stretch) | 21.6 us | 21.6 us | 21.6 us | model |
-| Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB (code 25) | 43.9 dB (code 10) | 39.3 dB (code 33) | extracted |
-| Out-of-band IIP3, tones at 5.0 and 10.5 MHz | at least -15 dBVrms | +7.6 dBVrms | +4.4 dBVrms | +9.0 dBVrms | model |
-| Model's corner against transistors, code 32 | within 5% | 0.43% | 1.22% | 0.49% | model, extracted |
-| Model's pole against a transistor fit, code 32 (project row) | within 2% | 1.15% | 2.41% | 1.38% | model, extracted (missed at slow) |
+| Rejection at 5 MHz at the searched code | at least 32 dB | 41.7 dB (code 25) | 44.3 dB (code 13) | 39.3 dB (code 33) | extracted |
+| Out-of-band IIP3, tones at 5.0 and 10.5 MHz | at least -15 dBVrms | +7.6 dBVrms | +5.2 dBVrms | +9.0 dBVrms | model |
+| Model's corner against transistors, code 32 | within 5% | 0.51% | 1.07% | 0.34% | model, extracted |
+| Model's pole against a transistor fit, code 32 (project row) | within 2% | 1.39% | 2.12% | 1.02% | model, extracted (missed at slow) |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | extracted |
 | CMFB phase margin | at least 50 deg | 90.1 | 90.4 | 89.8 | schematic |
-| Duty servo phase margin | at least 50 deg | 56.9 | no fit | no fit | extracted (missed at slow and fast) |
+| Duty servo phase margin | at least 50 deg | 54.7 | no fit | no fit | extracted (missed at slow and fast) |
 | Start-up | at most 10 us | 1.68 us | 2.01 us | 1.53 us | schematic |
 | Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | extracted |
 | Input noise at 500 kHz, estimate from .noise | at most 25 nV/rtHz (stretch) | 21.3 | | | schematic |
@@ -164,17 +164,18 @@ design). The pictures are drawn by layout/plot.py (`make layout-pictures`) from 
 
 ## Gain with the tone at LO plus 500 kHz
 
-The whole circuit on transistors at tt (extracted core) with the RF tone at LO plus 500 kHz is the make
-target `offset-tone`. Its first run, of 2026-12-23, had not ended after more than 4 CPU-hours, so no gain
-at 500 kHz is recorded yet beside the fitted 15.09 dB (doc/runs.md).
+The whole circuit on transistors at tt (extracted core, code 32 in bypass) with a 10 mV RF tone at LO
+plus 500 kHz is the make target `offset-tone`. Its run at commit c462804 gave 15.86 dB to the baseband at
+500 kHz, from a sine fit over half a 500 kHz period after 1 us of settling, against the fitted 15.07 to
+15.09 dB of the receive testbench at tt. The 0.77 dB between them has not been explained, and it stands
+on the pending list (doc/runs.md).
 
 ## Limits of this design
 
-- The duty servo settles at the ends of its duty range at slow and fast, so its phase margin cannot be fitted
-  there, and at slow its duty node is still ramping at the end of the 225 ns reff record.
-- The held-on replica compresses more than the switching mixer at the tone's level (5.5% at slow), which
-  moves the calibrated pole about 6% high at slow.
-- The drivers' mismatch gives the switching mixer an offset current, and over mismatch seeds the mixer's
-  incremental resistance spreads several percent from the replica's.
+- The duty servo settles at the ends of its duty range at slow and fast, so its phase margin cannot be
+  fitted there, and at slow its duty node is still ramping at the end of the 225 ns reff record.
+- The drivers' mismatch gives the switching mixer and the servo's dummy an offset current, and over
+  mismatch seeds the calibrated pole leaves its row in 11 of 24 seeds.
 - The model takes the mixer's resistance between two DC levels of the reff testbench, where the servo is
-  not settled at slow, and there its pole lies 2.4% from a transistor fit.
+  not settled at slow, and there its pole lies 2.1% from a transistor fit.
+- The replica is compared with the mixer at DC levels equal to the tone's peak, not with the 1 MHz tone.

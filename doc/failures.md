@@ -292,8 +292,36 @@ From the detector testbench with `signoff sim` (extracted attenuator and replica
   phase, was drafted, together with a reff testbench that compares both current signs. No run of it
   with mismatch seeds ended, so there is no figure, and it was not taken.
 
+- **The crossed-gate dummy fixes the pole but not the 12 mV figure (not merged).** A dummy of two
+  eighth-scale mixers, the second with gate_p and gate_n swapped, each with its own source of two
+  quarter-width rsil units and no wire capacitor (with 2.5 fF a node the settled mixer read 2.3% above
+  the replica at tt), was run with `signoff sim signoff/fritunedpole.toml calibration --corner tt -j 2`
+  on 2026-12-23 with the replica as it was before its switches moved. Over the eight seeds at tt the
+  calibrated pole went from 0.804 to 1.134 MHz to 0.979 to 1.058 MHz, all inside, and the incremental
+  Reff error from -4.2 to +11.8% to -2.0 to +0.4%, but reff_error_pct went from -8.6 to +4.7% to -19.6 to
+  +7.9%. With only the drivers mismatched the mixer still carries about 2 uA of offset current, so the
+  offset reaches the mixer from its own drivers, not through the servo, and a mean-voltage over
+  mean-current figure at 12 mV reads it as resistance. The servo's step fit at tt refused the record
+  (duty still creeping about 0.04 mV a ns before the step). It was not run at slow and fast seeds, nor
+  with the present replica, so it is kept off the design for now. The next step acts at the mixer (the
+  two drivers' high times set apart by a second loop) or judges the seeds on the incremental figure.
+
 ## Testbenches and sign-off, second part
 
+- **The servo's step fit after the replica change.** With the held-on copy's switch pairs at the vcm end,
+  `signoff sim signoff/fritunedpole.toml servo --corner tt` gave no margin: the duty rose about 0.036 mV
+  a ns over the 8 ns before the step at 130 ns, just over the fit's bound of a tenth of the 33 mV step
+  over the record. The step now comes at 160 ns, with the record to 260 ns, and the margin is 54.7
+  degrees at tt (56.9 with the old copy and the old step). At slow and fast the fit still refuses the
+  record.
+- **The first offset-tone record could not end in a session.** 1.5 us of settling and a whole 500 kHz
+  period at about 4.5 CPU-seconds a ns took more than 4 CPU-hours and was stopped twice. The record is
+  now 1 us of settling and half a period, fitted with a constant, a sine and a cosine, which a linear
+  model of the chain puts 0.04 dB from the settled gain; it ended within the session.
+- **A pending row dropped on a run before the last merge.** model_pole_agreement was met at slow (1.93%)
+  at the content of c462804 and its pending row was removed; the replica change merged afterwards moved
+  it to 2.119%, and the CI run at 7729a1b ended SIGNOFF FAIL on that row alone. The row is back on the
+  list, and rows are now taken off only on the run of the commit that CI runs.
 - **A power run without the controller's library** failed after ten minutes, because build/cosim was
   missing in that working copy and d_cosim could not load it. `make cosim` builds it, and the sign-off run
   builds it before any testbench.

@@ -5,6 +5,60 @@ transistors with junction areas and estimated wire loads. "Extracted" means that
 attenuator and cap_bank come from their drawn layouts (capacitance only) while the rest stays schematic,
 which is what every run of signoff/fritunedpole.toml does since the core was drawn.
 
+## CI run of 2026-12-23, at commit 7729a1b
+
+`.ci/run` on a fresh clone of 7729a1b with an empty HOME (CI=true), on the 8-core machine while the
+offset-tone record held one core, took 60 min 48 s of wall time and about 332 CPU-minutes (19,918 s of
+user time of the run and its children), against 420 at d2ff4b7 and the plan's 210. It passed 175 tests.
+attenuator, mixer_core and replica ended SIGNOFF PASS, cap_bank SIGNOFF OPEN (MIM.gR), and the whole
+circuit SIGNOFF FAIL with exit 1: 24 of its 29 rows met, every failing row on the pending list except
+model_pole_agreement, whose row had been taken off after the run at c462804 (doc/failures.md). All four
+planted faults were caught. Figures on the extracted core, schematic elsewhere; "model" rows from the
+Verilog-A model with the controller:
+
+| Row | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| receive_typical, conversion_gain (dB) | 15.066 | 15.073 | 15.182 | at least 10 |
+| calibrated_pole (MHz, model) | 0.9943 (code 25) | 1.0003 (code 13) | 1.0157 (code 33) | 0.92 to 1.08 |
+| calibrated_pole_temperature, -40 and 85 C (MHz, model) | 0.9942, 0.9832 | 1.0003, 1.0038 | 1.0175, 1.0157 | 0.92 to 1.08 |
+| calibrated_pole_mismatch, 8 seeds (MHz, model) | 0.790 to 1.170 (5 outside) | 0.817 to 1.169 (3) | 0.903 to 1.114 (3) | 0.92 to 1.08 |
+| calibration_time (us, model) | 21.576 | 21.576 | 21.576 | at most 100 (50 stretch) |
+| rejection at the searched code (dB) | 41.742 | 44.277 | 39.283 | at least 32 |
+| iip3 (dBVrms, model) | +7.564 | +5.178 | +8.959 | at least -15 |
+| model_agreement (%) | 0.514 | 1.072 | 0.344 | at most 5 |
+| model_pole_agreement (%, project row) | 1.386 | 2.119 | 1.024 | at most 2 |
+| detector_sign, detector_balance (codes) | 0, +0.033 | 0, -0.105 | 0, +0.061 | 0; -1 to 1 |
+| cmfb_phase_margin (deg) | 90.149 | 90.426 | 89.848 | at least 50 |
+| servo_phase_margin (deg) | 54.712 | no value | no value | at least 50 |
+| startup (us) | 1.683 | 2.009 | 1.528 | at most 10 |
+| power (mW, reltol 1e-3) | 1.955 | | | at most 2.5 |
+| input_noise, stretch (nV/rtHz) | 21.29 | | | at most 25 |
+| reff_match, reff_tone_match (%) | +0.041, +0.403 | -1.294, -0.289 | -0.847, -0.999 | 0.5; 1 |
+| reff_match_mismatch, 8 seeds at tt (%) | -8.393 to +4.038 | | | -1 to 1 |
+| servo_settle (ns) | 70.8 | 144.6 | 125.8 | at most 150 |
+| logic_bench, logic_reset, flow_violations | 0, 0, 0 | | | 0 |
+| flow_slack_slow, flow_slack_fast (ns) | 0.342, 0.112 | | | at least 0 |
+
+CPU against the plan's table, from the command testbenches' own count of their child processes in this
+run, and for the plain decks from `signoff sim signoff/fritunedpole.toml BENCH --corner tt -j 1` under
+`time` at the content of 3e1f279 (power there at 1e-4; at 1e-3 it took 374 s), in minutes:
+
+| Testbench | tt | All corners and cases in CI | Plan |
+|---|---|---|---|
+| receive | 20.4 | 65.2 | 45 |
+| rejection | 7.3 | 23.2 | 15 |
+| calibration (33 cases) | 4.1 | 147.6 | 80 |
+| iip3, agreement | 4.3, 8.6 | 14.0, 27.5 | 13 |
+| detector | 4.3 | 13.5 | 12 |
+| servo | 4.1 | | 15 |
+| power, startup, cmfb, noise, lo_driver, comparator | 6.2, 0.37, 0.02, 0.09, 0.31, 3.1 | | 10 |
+| logic, reset, flow | 0.02, 0.01, 1.4 | | 5 |
+
+The faults' reruns took 542 s of wall time, most of it the replica fault's three calibration runs. The
+calibration testbench alone is above its share because each of its 33 cases runs a settled reff record of
+about 4 CPU-minutes, whose length follows the servo's settling (doc/failures.md, shorter LO-running
+records); ci_cpu_budget stays on the pending list.
+
 ## Sign-off run of 2026-12-23, at commit d2ff4b7
 
 `.ci/run` on a fresh clone of d2ff4b7 with an empty HOME, on the 8-core machine while one ngspice run of
