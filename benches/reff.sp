@@ -32,16 +32,19 @@ vrf rf_source 0 0.3
 xrsource rf_source rf 0 rsil w=2u l=56.4u b=0
 
 * TEST LEVELS
-* The mixer outputs are held through 25 ohm at about 12 mV from vcm, then stepped at 172 ns to
-* 50 mV, the peak level of the calibration tone. The replica gets about 25 uA and then 100 uA
-* through 20 kohm, which puts it at the same levels. The zero-volt sources measure the currents
-* that reach each block, and the ratio of mean voltage to mean current is Reff at each level.
-vlevel_p level_p 0 pwl(0 0.3125 172n 0.3125 173n 0.3525)
-vlevel_n level_n 0 pwl(0 0.2875 172n 0.2875 173n 0.2475)
-xrlevel_p level_p if_p 0 rsil w=10u l=35.7u b=0
-xrlevel_n level_n if_n 0 rsil w=10u l=35.7u b=0
-vtest_p test_p 0 pwl(0 0.8 172n 0.8 173n 2.35)
-vtest_n test_n 0 pwl(0 -0.2 172n -0.2 173n -1.75)
+* The mixer outputs are held through 2.7 ohm about 12 mV from vcm, first with the differential
+* level reversed, then at 160 ns the right way round, then stepped at 172 ns to 50 mV, the peak
+* level of the calibration tone. The replica gets about 25 uA and then 100 uA through 20 kohm,
+* which puts it at the same levels. The zero-volt sources measure the currents that reach each
+* block, and the ratio of mean voltage to mean current is Reff at each level.
+* The level resistors are low so that the outputs follow the reversal within about 1 ns on the
+* bank's 318 pF. With 25 ohm the reversed window would still be on the outputs' 8 ns ramp.
+vlevel_p level_p 0 pwl(0 0.2875 160n 0.2875 160.5n 0.3125 172n 0.3125 173n 0.3525)
+vlevel_n level_n 0 pwl(0 0.3125 160n 0.3125 160.5n 0.2875 172n 0.2875 173n 0.2475)
+xrlevel_p level_p if_p 0 rsil w=20u l=6.43u b=0
+xrlevel_n level_n if_n 0 rsil w=20u l=6.43u b=0
+vtest_p test_p 0 pwl(0 -0.2 160n -0.2 160.5n 0.8 172n 0.8 173n 2.35)
+vtest_n test_n 0 pwl(0 0.8 160n 0.8 160.5n -0.2 172n -0.2 173n -1.75)
 xrtr_p test_p rep_feed_p 0 rsil w=0.5u l=1433u b=0
 xrtr_n test_n rep_feed_n 0 rsil w=0.5u l=1433u b=0
 vmeter_rep_p rep_feed_p rep_p 0
@@ -68,30 +71,42 @@ cw_hold hold 0 10f
 cw_duty duty 0 5f
 
 * Outputs start at their first level, so the first window sees no pole transient.
-.ic v(if_p)=0.3125 v(if_n)=0.2875
+.ic v(if_p)=0.2875 v(if_n)=0.3125
 
 .control
 save v(duty) v(if_p) v(if_n) v(rep_p) v(rep_n) i(vmeter_mix_p) i(vmeter_mix_n) i(vmeter_rep_p) i(vmeter_rep_n)
 tran 20p 225n
 
-* Windows of 48 and 60 whole LO periods: the servo settled, then the tone's level after about four
-* of the outputs' time constants.
+* Windows of 24 whole LO periods with the servo settled, the level reversed and then the right
+* way round, and a window of 60 periods at the tone's level after the outputs have settled.
 let v_mixer = v(if_p)-v(if_n)
 let i_mixer = i(vmeter_mix_p)-i(vmeter_mix_n)
 let v_replica = v(rep_p)-v(rep_n)
 let i_replica = i(vmeter_rep_p)-i(vmeter_rep_n)
-meas tran vmix avg v_mixer from=150n to=170n
-meas tran imix avg i_mixer from=150n to=170n
-meas tran vrep avg v_replica from=150n to=170n
-meas tran irep avg i_replica from=150n to=170n
+meas tran vmix_reversed avg v_mixer from=150n to=160n
+meas tran imix_reversed avg i_mixer from=150n to=160n
+meas tran vrep_reversed avg v_replica from=150n to=160n
+meas tran irep_reversed avg i_replica from=150n to=160n
+meas tran vmix avg v_mixer from=161.6667n to=171.6667n
+meas tran imix avg i_mixer from=161.6667n to=171.6667n
+meas tran vrep avg v_replica from=161.6667n to=171.6667n
+meas tran irep avg i_replica from=161.6667n to=171.6667n
 meas tran duty_final avg v(duty) from=150n to=170n
 meas tran vmix_tone avg v_mixer from=200n to=225n
 meas tran imix_tone avg i_mixer from=200n to=225n
 meas tran vrep_tone avg v_replica from=200n to=225n
 meas tran irep_tone avg i_replica from=200n to=225n
-let reff_mixer = vmix/imix
-let reff_replica = vrep/irep
+* 12 MV FIGURE
+* From the difference of the two windows, so that an offset current of the switching mixer does
+* not read as resistance. The offset is the mixer's differential current at zero differential
+* level, and the outputs, which see only the bank and the biquad's gates, carry the opposite of
+* its drop across Reff as a DC offset.
+let reff_mixer = (vmix - vmix_reversed)/(imix - imix_reversed)
+let reff_replica = (vrep - vrep_reversed)/(irep - irep_reversed)
 let reff_error_pct = 100*(reff_mixer/reff_replica - 1)
+let mixer_offset = (imix + imix_reversed)/2 - (vmix + vmix_reversed)/(2*reff_mixer)
+let mixer_offset_ua = 1e6*mixer_offset
+let mixer_offset_mv = -1e3*mixer_offset*reff_mixer
 let reff_tone_mixer = vmix_tone/imix_tone
 let reff_tone_replica = vrep_tone/irep_tone
 let reff_tone_error_pct = 100*(reff_tone_mixer/reff_tone_replica - 1)
@@ -108,5 +123,6 @@ let outside = (deviation gt 8m) and (time lt 170n)
 let settle_ns = 1e9*(vecmax(outside*time) - 1n)
 print reff_mixer reff_replica reff_tone_mixer reff_tone_replica tone_level_mv
 print reff_error_pct reff_tone_error_pct reff_incremental_error_pct settle_ns
+print mixer_offset_ua mixer_offset_mv
 .endc
 .end

@@ -60,25 +60,32 @@ xw3y yn gate_n s3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xw4x xn gate_n s4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw4y yn gate_p s4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* DUMMY MIXER
-* a quarter of mixer_core: four 1.75 um units a switch, 790 ohm source, 5 fF at rf for the wire
-xdp0 xp gate_p rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdp1 xp gate_p rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdp2 xp gate_p rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdp3 xp gate_p rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdn0 xn gate_n rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdn1 xn gate_n rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdn2 xn gate_n rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xdn3 xn gate_n rfd vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-* quarter-width source unit, so its own capacitance scales with the mixer's as well
-xrd rfd vcm vss rsil w=0.5u l=56.4u b=0
-xcrf rfd vss cap_cmim w=1.83u l=1.83u
+* DUMMY MIXERS, GATES CROSSED
+* Two eighths of mixer_core, the second with gate_p and gate_n swapped, so each output has a switch
+* on each LO phase and a longer high time on one driver moves both outputs alike. Together they
+* keep the quarter scale of switch width, source conductance and gate load.
+* dummy a: xp on gate_p, xn on gate_n, two 1.75 um units a switch
+xap0 xp gate_p rfa vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xap1 xp gate_p rfa vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xan0 xn gate_n rfa vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xan1 xn gate_n rfa vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+* dummy b: xn on gate_p, xp on gate_n
+xbn0 xn gate_p rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xbn1 xn gate_p rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xbp0 xp gate_n rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xbp1 xp gate_n rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
+* SOURCES
+* 1580 ohm each, two quarter-width units in series, since rsil is at its 0.5 um minimum width.
+xra0 rfa ra vss rsil w=0.5u l=56.4u b=0
+xra1 ra vcm vss rsil w=0.5u l=56.4u b=0
+xrb0 rfb rb vss rsil w=0.5u l=56.4u b=0
+xrb1 rb vcm vss rsil w=0.5u l=56.4u b=0
 
 * HELD-ON COPIES
-* Four series pairs of the 1.75 um unit a side conduct like two units, half the dummy switch,
-* at four times that gate area, and the source is twice the dummy's. The replica is built the
-* same way, with the pairs at the vcm end, so both static switches carry the same systematic
-* error.
+* Four series pairs of the 1.75 um unit a side conduct like two units, half of the four that each
+* dummy output has, at four times that gate area, and the source is twice the two dummies' 790 ohm.
+* The replica is built the same way, with the pairs at the vcm end, so both static switches carry
+* the same systematic error.
 xrcp0 yp cpr vss rsil w=0.5u l=56.4u b=0
 xrcp1 cpr cmp vss rsil w=0.5u l=56.4u b=0
 xcp0a cmp hold cp0 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
@@ -101,7 +108,7 @@ xcn3a cmn hold cn3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=
 xcn3b cn3 hold vcm vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 
 * HOLD CAPACITORS
-* 4 pF each. The rf node's 17 fF is shared with these outputs at every edge, and with 1 pF the
+* 4 pF each. The rf nodes' charge is shared with these outputs at every edge, and with 1 pF the
 * dummy read 1.5% apart from the mixer, whose bank is 300 pF. 4 pF leaves 0.6% and an 8 ns pole
 * against the dummy's 1976 ohm, which sets the loop's crossover near 5 MHz.
 xcxxp xp vss cap_cmim w=51.6u l=51.6u

@@ -94,7 +94,8 @@ def report(result):
     print(f"biquad_f0_mhz = {biquad['f0'] / 1e6:.4f}")
     print(f"biquad_q = {biquad['q']:.4f}")
     print(f"conversion_gain = {model.conversion_gain(parameters):.4f}")
-    for name in ("reff_error_pct", "reff_tone_error_pct", "reff_incremental_error_pct", "settle_ns"):
+    for name in ("reff_error_pct", "reff_tone_error_pct", "reff_incremental_error_pct", "settle_ns",
+                 "mixer_offset_ua", "mixer_offset_mv"):
         print(f"{name} = {reff[name]:.4f}")
 
 

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "reff.sp"
 
 FIGURES = ["reff_mixer", "reff_replica", "reff_tone_mixer", "reff_tone_replica", "tone_level_mv",
-           "reff_error_pct", "reff_tone_error_pct", "reff_incremental_error_pct", "settle_ns"]
+           "reff_error_pct", "reff_tone_error_pct", "reff_incremental_error_pct", "settle_ns",
+           "mixer_offset_ua", "mixer_offset_mv"]
 
 
 def settled_deck(environment):

@@ -119,7 +119,8 @@ def settled_log(**changes):
     values = {"reff_mixer": 500.0, "reff_replica": 499.0, "reff_tone_mixer": 502.0, "reff_tone_replica": 505.0,
               "tone_level_mv": 50.1, "reff_error_pct": 0.2, "reff_tone_error_pct": -0.6,
               "reff_incremental_error_pct": -1.0, "settle_ns": 73.0, "vmix": 0.0238, "vmix_tone": 0.1002,
-              "vrep": 0.0240, "vrep_tone": 0.1001, "imix": 4.76e-5, "imix_tone": 2.0e-4}
+              "vrep": 0.0240, "vrep_tone": 0.1001, "imix": 4.76e-5, "imix_tone": 2.0e-4,
+              "mixer_offset_ua": -2.1, "mixer_offset_mv": 1.05}
     values.update(changes)
     return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None)
 
@@ -137,3 +138,16 @@ def test_settled_record_without_a_level_fails():
     from fritunedpole import settled
     with pytest.raises(BenchError):
         settled.read_figures(settled_log(vrep_tone=None))
+
+
+def test_settled_record_keeps_the_mixer_offset_and_its_sign():
+    from fritunedpole import settled
+    figures = settled.read_figures(settled_log())
+    assert figures["mixer_offset_ua"] == -2.1
+    assert figures["mixer_offset_mv"] == 1.05
+
+
+def test_settled_record_without_the_mixer_offset_fails():
+    from fritunedpole import settled
+    with pytest.raises(BenchError):
+        settled.read_figures(settled_log(mixer_offset_mv=None))
