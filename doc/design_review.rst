@@ -154,9 +154,10 @@ none) and the test or run that covers it.
    * - The drivers' mismatch reads as resistance: -8.6% to +4.7% of Reff over eight seeds at tt, up to 19%
        of pole.
      - high
-     - Open. Crossed gates in the dummy and a slow reversal of the sense current are planned. The model now
-       carries each seed's offset current and incremental resistance, so the calibrated-pole rows show the
-       effect.
+     - Open. The dummy now has crossed gates, and the 12 mV figure comes from a reversed pair of windows
+       with the mixer's offset current printed apart. Over eight seeds at tt the calibrated pole is 0.960 to
+       1.053 MHz and the 12 mV figure -1.76% to +0.18%, two seeds outside. The reversal of the sense current
+       is not built (doc/failures.md).
      - reff_match_mismatch, calibrated_pole_mismatch
    * - The replica compresses where the mixer does not: 6% against 1% from 12 to 50 mV at slow, 11% of
        pole, which the detector's held-on stand-in cannot see.

@@ -13,7 +13,8 @@ the mixer outputs and, 3 dB down, into the replica. The two amplitudes are equal
 1 MHz. Squarers, an integrate-and-dump filter and a dynamic comparator give the sign to a 6-bit
 successive-approximation search. A duty servo in the LO drivers keeps the switching mixer's conduction
 window equal to the held-on replica's. It compares a quarter-scale switching dummy with a held-on copy
-and stores its amplifier's offset while lo_en is low.
+and stores its amplifier's offset while lo_en is low. The dummy is two eighth-scale mixers with their
+gates crossed, so the two drivers' mismatch gives it no offset current.
 
 Two choices set this design apart from a passive mixer driven by a small sine:
 
