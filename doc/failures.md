@@ -478,6 +478,50 @@ extracted core, 2026-12-23 (doc/runs.md, duty servo with crossed dummy gates).
   ("fritunedpole.osdi is missing"), because a fresh worktree had only run `make layout cosim`. The
   calibration testbench needs `make model` too.
 
+## Duty servo, fifth cut (open)
+
+Calibration and servo testbenches with `signoff sim` and scratch ngspice runs of their decks, on the
+extracted core, 2026-12-23 (doc/runs.md, duty servo with crossed dummy gates).
+
+- **The 12 mV figure read the mixer's own offset current.** With the crossed dummy the servo sets the
+  mixer's incremental resistance, but the two drivers' mismatch gives the switching mixer itself an offset
+  current (-3.4 to +11.1 uA over the eight seeds at tt), and a mean voltage over a mean current at one 12
+  mV level read it as resistance (-19.6% to +7.9% in the earlier try). The reff deck now measures at +12
+  mV and with the level reversed and takes Reff from the difference of the two windows, and prints the
+  offset current and the output offset it leaves (up to 5.5 mV) as figures of their own. Over the eight
+  seeds the 12 mV figure is now -1.76% to +0.18%.
+- **Two seeds still outside the 12 mV row at tt** (seed 1 at -1.05%, seed 4 at -1.76%). With one group's
+  mismatch at a time (doc/runs.md, residue by source), what is left comes from four places of about the
+  same size: the mixer's own switches against the replica (-0.4 to -0.5%), the dummy's switch thresholds
+  against the copy's (-0.7% in seed 1's draw, +0.3% in seed 4's), the servo's current sources and their
+  swap switches (+0.2 and +0.9%) and the amplifier (up to -0.3%), on top of the -0.31% that the crossed
+  dummy reads without mismatch. At slow the sources alone move seed 1's figure by +2.55%. A slow reversal
+  of the sense current with the amplifier's inputs swapped in step would cancel the sources' and the
+  amplifier's part, which read as offsets at the sense nodes, but not the two threshold differences, which
+  are real resistance differences. It was not built, because its reversal clock (a divider from the LO, so
+  that every 10 ns window spans whole reversal periods, for example 100 MHz, far from 5 MHz) and the
+  servo's step would both need new runs at every corner. The dummy's threshold part falls only with more
+  gate area in the switching dummy, which costs driver power.
+- **The servo's step fit refuses the record at tt.** `signoff sim signoff/fritunedpole.toml servo --corner
+  tt` gives no phase margin, as in the earlier try of the crossed dummy: the averaged duty turns at about
+  110 ns and creeps up about 0.041 mV a ns until the step at 160 ns, which the loop script refuses. With
+  the dummy and copy nodes written out, the dummy's differential level undershoots the copy's by 31 uV at
+  120 ns and returns to within 13 uV by 150 ns, so the loop itself ends on a slow tail. Taking the creep
+  out as a straight line, for diagnosis only, the fit gives 46.6 degrees at 7.0 MHz, against 54.7 degrees
+  with the quarter-scale dummy. The crossed dummy seems to raise the loop's crossover, which was not
+  explained. A smaller integrator gain would lower the crossover, but the settling at slow (145 ns against
+  150 ns) leaves no room for it, so the loop stays open with the duty range.
+- **The quarter-scale dummy followed the mixer outputs' polarity.** Under the new reff deck, which holds
+  the outputs reversed until 160 ns, the quarter-scale dummy of 1e733cc settled its duty at 412.3 mV and
+  read -1.07% at 12 mV, against 425.0 mV and +0.04% under the old deck (scratch runs of both decks at tt,
+  nominal). The mixer's output levels load the two drivers unequally, and the uncrossed dummy reads that
+  as resistance. The crossed dummy settles at 422.6 mV and reads -0.31%. So the earlier reading that the
+  crossed dummy sits about 0.5% below the quarter-scale one came from the deck's polarity, not from the
+  rf-node capacitance, which the two dummies share within 0.1 fF. No wire capacitor was added.
+- **A calibration run without the compiled model** stopped every case after its settled-servo run
+  ("fritunedpole.osdi is missing"), because a fresh worktree had only run `make layout cosim`. The
+  calibration testbench needs `make model` too.
+
 ## Testbenches and sign-off, second part
 
 - **The servo's step fit after the replica change.** With the held-on copy's switch pairs at the vcm end,

@@ -729,6 +729,176 @@ at 150 ns, so the loop ends on a slow tail. With the creep taken out as a straig
 only, the fit gives 46.6 degrees with the fitted loop crossing at 7.0 MHz, against 54.7 degrees in CI
 with the quarter-scale dummy.
 
+## Duty servo with crossed dummy gates, 2026-12-23
+
+The servo's switching dummy is two eighth-scale mixers, the second with gate_p and gate_n swapped, so each
+dummy output has a switch on each LO phase and a mismatch between the two drivers moves both outputs
+alike (circuits/duty_servo.spice). The held-on copy keeps its series pairs at the vcm end. Switch width,
+source conductance and gate load stay at a quarter of mixer_core, so the dummy's Reff equals the mixer's
+by construction.
+
+Each eighth's source is two quarter-width rsil units in series (1580 ohm), because rsil is at its 0.5 um
+minimum width. That pair carries twice the capacitance of the quarter-scale dummy's single 790 ohm unit,
+where an eighth would need half. We compared the rf nodes by an AC run at 2.4 GHz with the switches off
+(tt, the extracted mixer_core with the testbenches' 200 ohm rsil source):
+
+| Node | Capacitance (fF) | Scaled to the mixer (fF) |
+|---|---|---|
+| mixer rf, with its 200 ohm source | 81.6 | 81.6 |
+| one eighth, four 1.75 um junctions and the 1580 ohm pair | 10.7 | 85.6 |
+| the two eighths together | 21.4 | 85.6 |
+| quarter-scale dummy of main, with its 5 fF cap_cmim | 21.3 | 85.2 |
+
+Each eighth already carries 0.5 fF more than an eighth of the mixer's rf node, and the two together carry
+what the quarter-scale dummy did with its wire capacitor, so no wire capacitor is placed at rfa or rfb.
+Note that the mixer's figure includes the testbench's source, which in the receiver is the LNA's output.
+
+The reff deck now holds the mixer outputs 12 mV from vcm with the differential level reversed from 150 to
+160 ns and the right way round from 161.7 to 171.7 ns, two windows of 24 LO periods, and takes Reff from
+the difference of the two windows, for the replica as well. The mixer's offset current, its
+differential current at zero differential level, is printed as mixer_offset_ua, and the DC offset that
+it leaves across Reff at the open outputs as mixer_offset_mv. The level resistors went from 25 to 2.7
+ohm, so the outputs follow the reversal on the bank's 318 pF within about 1 ns. The step to the tone's
+level at 172 ns and its window are unchanged, and the record stays 225 ns long. At tt, nominal, the deck
+took 262.0 CPU-seconds before (old deck, quarter-scale dummy, which reproduced CI's +0.041%) and 256.8
+after (scratch ngspice runs of the calibration testbench's deck on a shared machine), so its cost in CI's
+33 calibration cases does not change. The calibration case at tt took 4.03 CPU-minutes against CI's 4.1.
+
+### Calibration at tt
+
+`signoff sim signoff/fritunedpole.toml calibration --corner tt -j 2 --out build/cal_tt` (extracted core,
+schematic elsewhere), 11 cases in 45.9 CPU-minutes (2,755 s of user time) and 24 minutes of wall time
+on two cores. "Before" is the CI run at 7729a1b above, and for the incremental figure the calibration run
+of the replica's vcm-end change (doc/failures.md, replica compression at slow):
+
+| Case | Code | Pole (MHz) | reff_error_pct | reff_tone_error_pct | reff_incremental_error_pct | settle_ns | Offset (uA) | Offset (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt (before / now) | 25 / 25 | 0.9943 / 1.0001 | +0.041 / -0.31 | +0.403 / -0.07 | +0.518 / -0.07 | 70.8 / 75.8 | -0.10 | +0.05 |
+| tt, -40 C (before / now) | 36 / 36 | 0.9942 / 0.9973 | +0.34 | +0.45 | +0.45 | 118.7 | -0.06 | +0.03 |
+| tt, 85 C (before / now) | 18 / 18 | 0.9832 / 0.9861 | -0.31 | +0.02 | +0.05 | 124.4 | -0.09 | +0.05 |
+| tt, seed 1 | 25 | 1.0071 | -1.05 | -3.89 | -0.85 | 75.6 | +6.65 | -3.25 |
+| tt, seed 2 | 23 | 1.0365 | -0.58 | +1.23 | -0.24 | 85.0 | -3.25 | +1.60 |
+| tt, seed 3 | 22 | 1.0528 | -0.23 | +1.73 | +0.19 | 76.8 | -3.40 | +1.67 |
+| tt, seed 4 | 26 | 0.9941 | -1.76 | -1.00 | -1.34 | 79.3 | -0.96 | +0.46 |
+| tt, seed 5 | 24 | 1.0112 | +0.09 | +1.83 | +0.54 | 79.5 | -2.88 | +1.42 |
+| tt, seed 6 | 26 | 0.9849 | -0.61 | -5.35 | -0.32 | 75.2 | +11.12 | -5.46 |
+| tt, seed 7 | 25 | 1.0033 | -0.79 | -0.97 | -0.37 | 74.7 | +1.08 | -0.53 |
+| tt, seed 8 | 27 | 0.9603 | +0.18 | +0.75 | +0.52 | 77.2 | -0.65 | +0.32 |
+
+Over the eight seeds the calibrated pole runs from 0.960 to 1.053 MHz, all inside 0.92 to 1.08 MHz (CI:
+0.790 to 1.170 MHz, five outside). reff_error_pct runs from -1.76% to +0.18% (CI: -8.39% to +4.04%), with
+seeds 1 and 4 outside the row's 1%. The mixer's offset current runs from -3.4 to +11.1 uA, the same per
+seed as with the old dummy, and its output offset from -5.5 to +1.7 mV. reff_tone_error_pct spreads from
+-5.3% to +1.8% over the seeds, because the tone-level window is still a DC level, where the offset
+current reads as resistance. Without mismatch the 12 mV figure moved from +0.04% to -0.31% and the
+incremental figure from +0.52% to -0.07%. The quarter-scale dummy of 1e733cc under the new deck reads
+-1.07% (incremental +0.91%) with its duty at 412 mV, against 423 mV for the crossed dummy, so the change
+at tt comes from the deck's reversed start and not from the crossed dummy (failures, duty servo, fifth
+cut).
+
+### Calibration at slow and fast
+
+`signoff sim signoff/fritunedpole.toml calibration --corner C --samples 0 -j 1` for slow and fast, which
+also run each corner's temperature ends (the slow corner is at -40 C and the fast one at 85 C, so one end
+repeats the corner). CI is the run at 7729a1b, and the incremental figure before is that of the
+replica's vcm-end change (doc/failures.md, replica compression at slow):
+
+| Case | Code (before / now) | Pole (MHz) | reff_error_pct | reff_tone_error_pct | reff_incremental_error_pct | settle_ns | Offset (uA) |
+|---|---|---|---|---|---|---|---|
+| slow | 13 / 13 | 1.0003 / 1.0047 | -1.29 / -1.41 | -0.29 / -0.59 | +0.03 / -0.40 | 144.6 / 144.6 | -0.07 |
+| slow, 85 C | 4 | 1.0038 / 1.0048 | +0.14 | -1.02 | -1.06 | 169.0 | +0.33 |
+| fast | 33 / 33 | 1.0157 / 1.0166 | -0.85 / -0.92 | -1.00 / -0.90 | -1.05 / -1.14 | 125.8 / 126.2 | -0.42 |
+| fast, -40 C | 60 | 1.0175 / 1.0211 | -1.14 | -0.60 | -0.67 | 145.8 | -0.59 |
+
+At slow and fast the nominal figures move by at most 0.12% at the 12 mV level and 0.3% at the tone's
+level, and the calibrated pole by at most 0.44%. The incremental figure at slow moved from +0.03% to
+-0.40%, the same direction as at tt. The 12 mV row stays open at slow and fast, where the servo settles
+at the ends of the duty range, and at slow and 85 C the servo settles at 169 ns.
+
+### Residue by source
+
+Seed 1's settled reff deck, written by the calibration testbench at tt, run again by hand with ngspice
+(one thread, the record cut at 172 ns after the 12 mV windows, about 3.3 CPU-minutes each) with mm_ok=0
+on every kit device outside the named group, so that only that group keeps its mismatch. At slow the same
+deck runs with the slow corner's mismatch libraries, -40 C and 1.08 V. The kit draws mismatch only for
+devices with mm_ok=1, so one group alone gets other draws than the same group in the full seed, and the
+testbench's own devices carry none. "Before" is the quarter-scale dummy of 1e733cc with the new reff
+deck, "after" the crossed dummy. Both use the reversed 12 mV figure. The "none" row after, at tt, is
+the calibration testbench's nominal case; at slow both "none" rows are scratch runs, and the slow
+"after" one equals the calibration testbench's slow case.
+
+| Groups with mismatch | Devices |
+|---|---|
+| drivers | both lo_driver instances |
+| dummy | the dummy's switches and sources |
+| copy | the held-on copy's switches and sources |
+| amplifier | servo_amplifier, and the servo's enable, delay and ripple filter |
+| sources | the servo's current sources, source-swap switches and bias, and the bias block |
+| mixer, replica | mixer_core, replica (seed 1 and 4 at tt, after only) |
+
+Seed 1 at tt:
+
+| Mismatch on | reff_error_pct (before / after) | Mixer offset, uA (before / after) | Duty, mV (before / after) |
+|---|---|---|---|
+| none | -1.08 / -0.31 | +0.03 / -0.10 | 412.2 / 422.6 |
+| every device | -1.81 / -1.09 | -0.54 / -0.59 | 421.5 / 432.7 |
+| drivers | -3.47 / -0.36 | -2.06 / -2.52 | 366.6 / 427.3 |
+| dummy | -1.16 / -1.03 | +0.09 / -0.13 | 410.9 / 412.5 |
+| copy | -1.02 / -0.35 | +0.02 / -0.17 | 413.4 / 423.9 |
+| amplifier | -1.15 / -0.64 | +0.02 / -0.19 | 411.7 / 421.3 |
+| sources | -0.95 / -0.08 | -0.01 / -0.11 | 417.6 / 428.5 |
+
+Seed 1 at slow:
+
+| Mismatch on | reff_error_pct (before / after) | Mixer offset, uA (before / after) | Duty, mV (before / after) |
+|---|---|---|---|
+| none | -1.52 / -1.41 | -0.00 / -0.07 | 92.9 / 96.9 |
+| every device | -4.23 / -3.63 | -0.88 / -1.03 | 90.3 / 106.4 |
+| drivers | -1.85 / -1.36 | -0.41 / -0.54 | 80.1 / 94.3 |
+| dummy | not run / -1.82 | not run / -0.08 | not run / 83.6 |
+| copy | not run / -1.30 | not run / -0.08 | not run / 100.8 |
+| amplifier | not run / -1.28 | not run / -0.07 | not run / 101.1 |
+| sources | not run / +1.14 | not run / -0.16 | not run / 153.1 |
+
+Crossed dummy at tt, seeds 1 and 4, with the mixer and the replica as groups of their own:
+
+| Mismatch on | reff_error_pct, seed 1 | seed 4 | Mixer offset (uA), seed 1 | seed 4 |
+|---|---|---|---|---|
+| mixer_core | -0.81 | -0.73 | -0.12 | -0.26 |
+| replica | -0.32 | -0.34 | -0.11 | -0.11 |
+| dummy | -1.03 | -0.04 | -0.13 | -0.11 |
+| copy | -0.35 | -0.34 | -0.17 | -0.19 |
+| amplifier | -0.64 | -0.32 | -0.19 | -0.15 |
+| sources | -0.08 | +0.61 | -0.11 | -0.11 |
+
+The residue tables use other draws than the calibration testbench's seed 1, so their "every device" row
+differs from its -1.05%. With the quarter-scale dummy the drivers alone moved the 12 mV figure by 2.4%
+and the duty by 46 mV. With the crossed dummy they move it by 0.05% and the duty by 5 mV, while the
+mixer keeps its own offset current of about 2.5 uA from the drivers, which now stays out of the figure.
+What is left is spread over the mixer's switches against the replica, the dummy's switch thresholds
+against the copy's, the servo's current sources and swap switches, and the amplifier, each up to 0.3 to
+0.9% in seeds 1 and 4, on top of the -0.31% without mismatch. Note that the "before" rows read about 1%
+low throughout, because the quarter-scale dummy follows the mixer outputs' polarity, which the new deck
+reverses at 160 ns (failures, duty servo, fifth cut).
+
+At slow, seed 1 reads -3.63% with every device mismatched (-4.23% before). Against the -1.41% without
+mismatch the drivers alone move the figure by +0.05% (by -0.33% before), the dummy by -0.41%, the copy
+and the amplifier by about +0.1%, and the servo's sources by +2.55%, with the duty at 153 mV in place of
+97 mV. The groups do not add up to the whole seed, whose draws differ, and the mixer and the replica
+were not run as groups at slow. The servo sits near the bottom of its duty range there, where its gain
+is lowest, so a small offset at the sense nodes moves the duty far. The quarter-scale dummy's dummy,
+copy, amplifier and sources rows at slow were not run, for time.
+
+### Servo phase margin
+
+`signoff sim signoff/fritunedpole.toml servo --corner tt` on the crossed dummy gives no phase margin: the
+loop script refuses the record because the averaged duty creeps up about 0.041 mV a ns from 110 ns to the
+step at 160 ns. The same deck, run again by hand to 160 ns with the servo's nodes written out (170
+CPU-seconds), shows the dummy's differential level 31 uV below the copy's at 120 ns and still 13 uV below
+at 150 ns, so the loop ends on a slow tail. With the creep taken out as a straight line, for diagnosis
+only, the fit gives 46.6 degrees with the fitted loop crossing at 7.0 MHz, against 54.7 degrees in CI
+with the quarter-scale dummy.
+
 ## Sign-off run of 2026-12-23, at commit d2ff4b7
 
 `.ci/run` on a fresh clone of d2ff4b7 with an empty HOME, on the 8-core machine while one ngspice run of
