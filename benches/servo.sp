@@ -3,7 +3,8 @@ duty servo closed-loop step with the switching dummy in the loop
 .param lo_period={1/2.48e9}
 .param edge=30p
 .param t_enable=1n
-.param t_step=160n
+.param t_step=200n
+.param shift=15m
 
 * SUPPLIES, REFERENCE AND BIAS
 vdd vdd 0 {vdd}
@@ -24,8 +25,10 @@ xtie7 vdd ib_sq vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * 2.48 GHz, the top of the band, where the drivers draw the most
 vlo_p lo_p_source 0 pulse(0 {vdd_lo} 0.5n {edge} {edge} {lo_period/2-edge} {lo_period})
 vlo_n lo_n_source 0 pulse({vdd_lo} 0 0.5n {edge} {edge} {lo_period/2-edge} {lo_period})
-xrlo_p lo_p_source lo_p 0 rsil w=2u l=13.6u b=0
-xrlo_n lo_n_source lo_n 0 rsil w=2u l=13.6u b=0
+vshift_p lo_p_shifted lo_p_source pwl(0 0 {t_step} 0 {t_step+100p} {shift})
+vshift_n lo_n_shifted lo_n_source pwl(0 0 {t_step} 0 {t_step+100p} {shift})
+xrlo_p lo_p_shifted lo_p 0 rsil w=2u l=13.6u b=0
+xrlo_n lo_n_shifted lo_n 0 rsil w=2u l=13.6u b=0
 vlo_en lo_en_source 0 pwl(0 0 {t_enable} 0 {t_enable+edge} {vdd_lo})
 xrlo_en lo_en_source lo_en 0 rsil w=2u l=13.6u b=0
 
@@ -37,13 +40,14 @@ xrsource rf_source rf 0 rsil w=2u l=56.4u b=0
 xrlevel_p vcm if_p 0 rsil w=10u l=35.7u b=0
 xrlevel_n vcm if_n 0 rsil w=10u l=35.7u b=0
 
-* SETPOINT STEP
-* About 16 uA drawn from the hold level through 50 kohm lowers it by some 50 mV, which raises the
-* held-on copy's resistance by about 1% of its Reff. The servo answers with a duty step, and
-* because the copy's output pole equals the dummy's, the duty follows the closed loop alone.
+* DUTY STEP
+* Both LO inputs are lifted by 15 mV at t_step, which widens the gates' high time by about 8 ps
+* at slow, 2.6 ps at tt and 1.4 ps at fast, because the first stages' crossings follow the input
+* level most where their edges are slowest. The servo answers with a duty step of some 20 to
+* 100 mV that stays inside the branch's linear range. A 50 mV step of the hold level moved the
+* held-on copy about fifteen times more at slow than at fast, which drove slow out of its range
+* and left fast's step below its own settling tail.
 * fritunedpole.loop fits the averaged duty after the step and gives the fitted loop's margin.
-vstep step_source 0 pwl(0 {vdd_lo} {t_step} {vdd_lo} {t_step+100p} {vdd_lo-0.8})
-xrstep step_source hold 0 rsil w=0.5u l=3571u b=0
 
 * DEVICE UNDER TEST
 vmeter_lo vdd_lo drive_supply 0
@@ -65,20 +69,20 @@ cw_hold hold 0 10f
 cw_duty duty 0 5f
 
 .control
-save v(duty) v(step_source) v(lo_p_source) i(vmeter_lo) i(vmeter_servo) v(vdd) v(vdd_lo)
-tran 20p 260n
+save v(duty) v(lo_p_shifted) v(lo_p_source) i(vmeter_lo) i(vmeter_servo) v(vdd) v(vdd_lo)
+tran 20p 300n
 
 * Drivers and servo over 50 whole LO periods, settled and before the step.
 let drive_power = i(vmeter_lo)*v(vdd_lo)
 let servo_power = i(vmeter_servo)*v(vdd)
-meas tran drive_avg avg drive_power from=139.839n to=160n
-meas tran servo_avg avg servo_power from=139.839n to=160n
+meas tran drive_avg avg drive_power from=179.839n to=200n
+meas tran servo_avg avg servo_power from=179.839n to=200n
 let drive_power_mw = 1e3*drive_avg
 let servo_power_mw = 1e3*servo_avg
 let loop_power_mw = drive_power_mw + servo_power_mw
 print drive_power_mw servo_power_mw loop_power_mw
 
 set wr_singlescale
-wrdata step_servo.txt v(duty) v(step_source) v(lo_p_source)
+wrdata step_servo.txt v(duty) v(lo_p_shifted,lo_p_source) v(lo_p_source)
 .endc
 .end

@@ -446,3 +446,56 @@ range. Note that the reff rows are still DC stand-ins. The replica now barely co
 mixer moves 1.5% between the levels at slow, and the detector drives the replica by a current at 35 mV
 with the mixer node carrying the bank, so the row with a 1 MHz tone at those levels is what confirms
 the change.
+
+## Duty actuator, fifth cut
+
+Scratch decks of one to eight driver pairs, each with a mixer_core (extracted) and the servo's
+gate loads, at slow, tt, fast, ss at 85 C and ff at -40 C with fixed duty voltages (2026-12-23,
+schematic drivers). The high time that each corner needs is read off the old driver at the duty where
+the servo settled: 260.0 ps at slow, 223.0 at tt, 208.5 at fast (CI run at 7729a1b), 246.5 at ss, 85 C
+and 217.3 at ff, -40 C (crossings at cb1971f). The runs table is in doc/runs.md.
+
+- **The old branch's gain is fine where it settles, its range is not.** At the settling points the old
+  branch gives 55 to 179 ps per V, but those points sit at 0.12 and 0.59 of the supply at slow and fast,
+  where the integrator's output leaves its linear range and the step cannot be fitted.
+- **An ideal current into a mirrored branch** (a scratch deck only) showed why no single branch strength
+  fits. The high time grows with the log of the branch current, by about 23 ps for each e-fold at slow
+  and 7 ps at fast, and slow needs 70 uA where fast needs 5 uA. A linear current control would give
+  about four times the gain at fast that it gives at slow.
+- **A stronger fixed pull-up** (4 um) beside the old PMOS branch, with a fixed tracking pull-down,
+  centred slow but left tt and fast 13 to 20 ps of range at about 25 ps per V. Not taken.
+- **A pull-down branch limited by a threshold-tracking bias (taken).** A stack of a PMOS diode, a
+  diode-connected switch unit and 60 kohm of rsil sets a gate voltage (track) near vdd_lo less a PMOS
+  threshold. It drives the tail of an NMOS branch beside the second stage's pull-down, whose middle
+  device takes the duty voltage, so a higher duty narrows the high time as the old PMOS branch does. The
+  tail carries about nine times less at slow than at tt, so the branch acts mainly at the faster corners,
+  and its duty gate adds gain there, where the PMOS branch alone is weakest. With a 4 um fixed pull-up, a
+  3 um PMOS branch and 6 um devices in the NMOS branch, every corner needs its high time at 0.49 to 0.54
+  of the supply.
+- **Gain at ss, 85 C (open).** There the PMOS and NMOS branches both turn over near mid-supply, and the
+  gain is 195 ps per V against 65 to 102 at the other four corners, 3.0:1 against the 2:1 asked. Longer
+  duty devices (0.26 um) made it worse (250 ps per V) and moved slow to 207. Narrower branches (3 and
+  4 um) brought it to 122 but pushed fast to 0.65 of the supply at 34 ps per V. Not solved.
+- **Power (open).** The NMOS branch and the stronger pull-up add gate and junction charge on n1 and n2.
+  One pair at tt took 1.814 mW against 1.681 mW, and narrower branches that saved half of it cost fast
+  its range. Drivers and servo are over the 1.8 mW budget at tt (doc/runs.md).
+- **The servo's step at the hold level was not a small signal at slow.** With the duty centred, the
+  closed loop's step at slow and fast still gave no margin: at slow the duty moved 0.25 V and was still
+  rising at the end of the record, at fast it moved 13 mV and the settling tail before the step was a
+  third of that. The held-on copy's switch has 0.15 to 0.2 V of overdrive at slow, so the 50 mV drop of
+  the hold level moved it about fifteen times more than at fast.
+- **A lift of the LO inputs is not corner-neutral either.** Lifting both LO inputs by 80 mV was meant to
+  widen each pulse by the 4 ps that the input ramp gives. It widened the gates by 14 ps at tt, and at
+  slow the duty ran to 1.075 V, the rail, so the 56.7 degrees fitted there is not a small-signal figure.
+  In the driver deck 20 mV widened the gates by 11.2 ps at slow, 3.4 ps at tt and 1.9 ps at fast, since
+  the first stages' crossings follow the input level most where their edges are slowest. The step is now
+  15 mV at 200 ns, with the record to 300 ns so that fast's settling tail has died before it.
+
+A replica-side trim was estimated on paper and not simulated. With plain drivers the mixer keeps the
+dead time that the duty branch now removes, about (need - 208.3 ps)/2 an edge: 26 ps at slow, 19 at
+ss, 85 C, 7 at tt and 4 at ff, -40 C. At about 1% of Reff a ps, the trim device in the held-on copy and
+its twin in the replica must span 0 to about +25% of Reff. At ss, 85 C the target then needs
+32.7/1.19 = 27.5 bit units, four below C(0), and with a code to spare at each end the bank grows to
+about 94.4/27.4 = 3.4:1, with the LSB at code 0 at 3.6% in place of 3.2%. The trims' mismatch and their
+compression at the tone's level would join the random and systematic lines of the budget. Because the
+tracking branch met the range, the bank was not redrawn.
