@@ -491,6 +491,16 @@ and 217.3 at ff, -40 C (crossings at cb1971f). The runs table is in doc/runs.md.
   the first stages' crossings follow the input level most where their edges are slowest. The step is now
   15 mV at 200 ns, with the record to 300 ns so that fast's settling tail has died before it.
 
+- **Fast still gives no margin, and tt has little (open).** With the 15 mV lift the duty at fast steps
+  only 20 mV and drifts about 0.04 mV a ns before the step, so the fit refuses the record. At tt the
+  margin is 50.6 degrees with the loop crossing at 7.2 MHz, since the branch's gain there rose from 91 to
+  102 ps per V. Not changed in this cut. The next step is a Miller capacitor about 10% larger, which
+  lowers the crossing in proportion, and a step that moves the duty alike at every corner.
+- **The 12 mV figure is not the range (open).** With the duty centred, reff_error_pct is -0.99% at slow
+  and -0.78% at fast, against -1.29% and -0.85% at the range ends, and +2.92% at slow at 85 C, where
+  the servo also takes 169 ns to settle, as it did at that crossing before. The remaining error lies
+  between the dummy and the mixer, not in the actuator.
+
 A replica-side trim was estimated on paper and not simulated. With plain drivers the mixer keeps the
 dead time that the duty branch now removes, about (need - 208.3 ps)/2 an edge: 26 ps at slow, 19 at
 ss, 85 C, 7 at tt and 4 at ff, -40 C. At about 1% of Reff a ps, the trim device in the held-on copy and

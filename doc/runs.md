@@ -331,6 +331,54 @@ before except the whole circuit, which ended SIGNOFF OPEN with exit 0. Its figur
 and the LO driver rows were met with the mixer extracted: the worst low level was -37.9 mV (slow) and the
 worst drop of the high level -7.9 mV (slow), against 50 mV.
 
+## Duty actuator, 2026-12-23
+
+The duty branch now has a pull-down beside the second stage whose tail follows the switches'
+threshold (doc/failures.md, duty actuator, fifth cut). The two actuators were compared in scratch decks
+of driver pairs with a mixer_core (extracted) and the servo's gate loads at 2.4 GHz, the duty pin held by
+a source. The needed high time comes from the old driver at the duty where the servo settled (sign-off
+corners from the CI run at 7729a1b, the two ends from the crossings at cb1971f). Gain is at the needed
+high time, and the new range is the high time over 0.15 to 0.85 of the supply.
+
+| Corner | needed (ps) | old duty at need (V, of supply) | old gain (ps/V) | new duty at need (V, of supply) | new gain (ps/V) | new range (ps) |
+|---|---|---|---|---|---|---|
+| slow (ss, 1.08 V, -40 C) | 260.0 | 0.13, 0.12 | 87 | 0.563, 0.52 | 83 | 243 to 280 |
+| tt | 223.0 | 0.438, 0.37 | 91 | 0.617, 0.51 | 102 | 203 to 246 |
+| fast (ff, 1.32 V, 85 C) | 208.5 | 0.775, 0.59 | 56 | 0.712, 0.54 | 65 | 196 to 234 |
+| ss, 1.08 V, 85 C | 246.5 | 0.298, 0.28 | 179 | 0.563, 0.52 | 195 | 212 to 286 |
+| ff, 1.32 V, -40 C | 217.3 | 0.566, 0.43 | 63 | 0.653, 0.49 | 77 | 201 to 233 |
+
+Every need now lies between 0.33 and 0.51 of the new range, so more than 20% of the range is spare on
+each side. The gain spans 65 to 195 ps per V, 3.0:1 against the 2:1 asked, and 65 to 102 (1.6:1)
+without ss at 85 C. The phase skew of the nominal pair is below 0.03 ps at every corner. One pair at tt
+took 1.814 mW at 2.48 GHz against 1.681 mW before. The replica-side trim was estimated on paper only.
+
+The taken driver through `signoff sim` (schematic drivers and servo, extracted core). lo_driver takes
+22 to 25 s of CPU a corner, servo 5.9 to 8.0 min, calibration with `--samples 0 -j 1` (three cases)
+12.4 min of user time at slow.
+
+| Figure | tt | slow | fast | before (tt, slow, fast) |
+|---|---|---|---|---|
+| lo_driver gate_low_mv, gate_high_mv | -30.0, -34.2 | -23.9, -47.9 | -26.1, -26.4 | -22.2, -40.8; -38.6, -12.2; -19.1, -33.2 |
+| lo_driver high time at duty 0, mid, top (ps) | 245.7, 224.9, 202.8 | 284.4, 262.0, 242.6 | 233.9, 212.0, 195.5 | 240.9, 204.3, 193.9; 267.3, 156.6, 164.1; 232.8, 217.0, 203.5 |
+| servo_phase_margin, 15 mV lift (deg) | 50.55 (7.16 MHz) | 65.12 (3.36 MHz) | no value: still moving before the step | 54.7; no value; no value |
+| the same, 80 mV lift (deg) | 60.19 (5.97 MHz) | 56.66, duty at the rail | 66.70 (4.62 MHz) | |
+| settled duty in the servo testbench (V) | 0.585 | 0.590 | 0.691 | 0.438, 0.131, 0.775 |
+| drivers and servo at 2.48 GHz (mW) | 1.938 | 1.392 | 2.486 | 1.789, 1.329, 2.295 |
+| reff_error_pct, reff_tone_error_pct (%) | TT_REFF | -0.989, -0.770 | -0.783, -0.801 | +0.041, +0.403; -1.294, -0.289; -0.847, -0.999 |
+| reff_incremental_error_pct (%) | TT_INC | -0.704 | -0.807 | +0.518, +0.031, -1.047 |
+| settle_ns | TT_SETTLE | 92.9 | 122.3 | 70.8, 144.6, 125.8 |
+| calibrated pole (MHz, code) | TT_POLE | 1.0078 (13) | no value | 0.9943 (25), 1.0003 (13), 1.0157 (33) |
+| the same at -40 C and 85 C | TT_TEMP | 1.0078 (13), 1.0571 (3) | no value | 0.9942, 0.9832; 1.0003, 1.0038; 1.0175, 1.0157 |
+
+At slow at 85 C the settled run gave reff_error_pct +2.922%, reff_tone_error_pct -1.756% and
+settle_ns 169.0, and at fast at -40 C -0.930%, -0.478% and 117.9 ns. The fast runs come from a
+calibration run whose model step failed on a missing build/model (`make model` had not been run in this
+working copy), so their settled figures stand and the calibrated pole has no value. The power row's run
+is below.
+
+POWER_LINE
+
 ## LO driver
 
 The redesigned driver (plain inverter, NAND enable stage with a duty branch beside its pull-up, fan-out
