@@ -355,7 +355,7 @@ took 1.814 mW at 2.48 GHz against 1.681 mW before. The replica-side trim was est
 
 The taken driver through `signoff sim` (schematic drivers and servo, extracted core). lo_driver takes
 22 to 25 s of CPU a corner, servo 5.9 to 8.0 min, calibration with `--samples 0 -j 1` (three cases)
-12.4 min of user time at slow.
+12.4 min of user time at slow and 14.6 at tt.
 
 | Figure | tt | slow | fast | before (tt, slow, fast) |
 |---|---|---|---|---|
@@ -365,19 +365,23 @@ The taken driver through `signoff sim` (schematic drivers and servo, extracted c
 | the same, 80 mV lift (deg) | 60.19 (5.97 MHz) | 56.66, duty at the rail | 66.70 (4.62 MHz) | |
 | settled duty in the servo testbench (V) | 0.585 | 0.590 | 0.691 | 0.438, 0.131, 0.775 |
 | drivers and servo at 2.48 GHz (mW) | 1.938 | 1.392 | 2.486 | 1.789, 1.329, 2.295 |
-| reff_error_pct, reff_tone_error_pct (%) | TT_REFF | -0.989, -0.770 | -0.783, -0.801 | +0.041, +0.403; -1.294, -0.289; -0.847, -0.999 |
-| reff_incremental_error_pct (%) | TT_INC | -0.704 | -0.807 | +0.518, +0.031, -1.047 |
-| settle_ns | TT_SETTLE | 92.9 | 122.3 | 70.8, 144.6, 125.8 |
-| calibrated pole (MHz, code) | TT_POLE | 1.0078 (13) | no value | 0.9943 (25), 1.0003 (13), 1.0157 (33) |
-| the same at -40 C and 85 C | TT_TEMP | 1.0078 (13), 1.0571 (3) | no value | 0.9942, 0.9832; 1.0003, 1.0038; 1.0175, 1.0157 |
+| reff_error_pct, reff_tone_error_pct (%) | -0.478, +0.392 | -0.989, -0.770 | -0.783, -0.801 | +0.041, +0.403; -1.294, -0.289; -0.847, -0.999 |
+| reff_incremental_error_pct (%) | +0.669 | -0.704 | -0.807 | +0.518, +0.031, -1.047 |
+| settle_ns | 112.3 | 92.9 | 122.3 | 70.8, 144.6, 125.8 |
+| calibrated pole (MHz, code) | 0.9928 (25) | 1.0078 (13) | no value | 0.9943 (25), 1.0003 (13), 1.0157 (33) |
+| the same at -40 C and 85 C | 0.9960 (36), 0.9824 (18) | 1.0078 (13), 1.0571 (3) | no value | 0.9942, 0.9832; 1.0003, 1.0038; 1.0175, 1.0157 |
 
 At slow at 85 C the settled run gave reff_error_pct +2.922%, reff_tone_error_pct -1.756% and
 settle_ns 169.0, and at fast at -40 C -0.930%, -0.478% and 117.9 ns. The fast runs come from a
 calibration run whose model step failed on a missing build/model (`make model` had not been run in this
-working copy), so their settled figures stand and the calibrated pole has no value. The power row's run
+working copy), so their settled figures stand and the calibrated pole has no value. At tt the servo
+now takes 112.3 ns to settle against 70.8, and the duty settles at 0.59 V in place of 0.44 V; why it is slower
+was not looked into. The power row's run
 is below.
 
-POWER_LINE
+`signoff sim signoff/fritunedpole.toml power --corner tt` gave 2.084 mW against 1.955 mW in the CI run
+(the whole IP at 2.48 GHz, limit 2.5 mW), in 6.5 CPU-minutes. The drivers and servo take 1.938 mW of it,
+over the 1.8 mW budget.
 
 ## LO driver
 
