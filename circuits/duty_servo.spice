@@ -186,7 +186,8 @@ xs2n out o1 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xs2p out bp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * MILLER INTEGRATOR
-* 100 fF
-xcc out o1 cap_cmim w=8.16u l=8.16u
+* 110 fF. With the crossed dummy and the tracking duty branch, 100 fF crossed at about 7 MHz and
+* left 49.9 degrees at tt.
+xcc out o1 cap_cmim w=8.56u l=8.56u
 
 .ends servo_amplifier

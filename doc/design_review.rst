@@ -147,9 +147,10 @@ none) and the test or run that covers it.
        duty node, the ends of the branch's range, where its gain falls about tenfold, and leaves the mixer
        1.3% and 1.0% from the replica.
      - high
-     - Open. Three cuts of the duty branch did not centre it (doc/failures.md). The next cut takes a duty
-       control whose range and gain track the switch threshold, or a replica-side trim, from a comparison
-       at slow, fast, ss at 85 C and ff at -40 C.
+     - A pull-down duty branch whose tail follows the switch threshold now centres the duty at 0.49 to
+       0.54 of the supply at slow, tt, fast, ss at 85 C and ff at -40 C. Its gain still varies 3.0:1 (ss
+       at 85 C) against 2:1, and the servo's step gives no margin at slow and fast (doc/failures.md). A
+       replica-side trim was estimated on paper only (a 3.4:1 bank).
      - servo_phase_margin and reff rows, calibration testbench at every corner
    * - The drivers' mismatch reads as resistance: -8.6% to +4.7% of Reff over eight seeds at tt, up to 19%
        of pole.
@@ -165,7 +166,10 @@ none) and the test or run that covers it.
      - The replica and the servo's held-on copy now carry their switch pairs at the vcm end. At slow the
        replica had read 6.3% between the reff deck's levels because its current feed put it at 15.7 and
        68.5 mV a side and its gate drive is low; after the move reff_tone_match is -0.29% at slow and the
-       calibrated pole 1.000 MHz (CI run at 7729a1b). The comparison with a real 1 MHz tone is still open.
+       calibrated pole 1.000 MHz (CI run at 7729a1b). A deck with the real 1 MHz tone was built and run but
+       not taken, because it doubles the calibration's CPU. It showed the mixer, not the replica, as the part
+       that compresses (its switch's source follows the output through rf), and more so under the
+       detector's current drive than under the deck's 25 ohm (doc/failures.md, tone-level comparison).
      - reff_tone_match, calibrated_pole rows
    * - A reversal of the full offset current at a 5 MHz crossover ripples Reff by about 5% and folds a 5
        MHz blocker onto DC.

@@ -553,3 +553,55 @@ its twin in the replica must span 0 to about +25% of Reff. At ss, 85 C the targe
 about 94.4/27.4 = 3.4:1, with the LSB at code 0 at 3.6% in place of 3.2%. The trims' mismatch and their
 compression at the tone's level would join the random and systematic lines of the budget. Because the
 tracking branch met the range, the bank was not redrawn.
+
+## Tone-level comparison (built, not taken)
+
+A reff testbench with the real 1 MHz tone was built and run on a working copy of 1e733cc on 2026-12-23,
+before the crossed dummy and the tracking duty branch. It ran the switching mixer with the servo in the
+loop, held its outputs at 12 mV, stepped them at 172 ns to the tone's negative peak and from 200 ns drove
+a 1 MHz cosine through the same 25 ohm to the positive peak, about 50 mV a side. The replica ran on its
+own with the LO stopped, its gates on a driver's hold output, fed through about 20 kohm with drives set
+from a first operating point so that it sat at 12.00 mV and at 35.00 to 35.04 mV peak at every corner.
+Each resistance at 1 MHz came from a fit of a constant, a sine and a cosine to voltage and current over
+the half period from the negative to the positive peak.
+
+- **It doubles the calibration testbench's CPU.** The mixer's record grew from 225 to 701 ns, and a
+  calibration case went from 4.1 to about 9 CPU-minutes at tt (8.7 to 13.4 at the other corners and ends),
+  about 300 CPU-minutes over 33 cases and about 45 more in the agreement, IIP3 and rejection testbenches.
+  With CI already at about 336 CPU-minutes against the plan's 210, it was kept off main, and the stand-in
+  row reff_tone_dc_level stays on the pending list. Its figures are in doc/runs.md (tone-level runs).
+- **The replica sat above the mixer's levels at slow** in the present deck: fixed drives through about
+  17.5 kohm of cold rsil put it at 15.7 and 68.5 mV where the mixer sat at 12.0 and 50.1 mV. The
+  operating-point drive of the tone deck removes this.
+- **The mixer compresses more than the replica (open).** From 12 mV to the tone the replica moved +0.10%
+  at slow and the mixer +1.56%, because the mixer switch's source follows the output through rf (DC curves
+  in doc/runs.md, compression by device). The reff testbench's 25 ohm drive also holds each output's mean
+  at its level, while the injection cell's current into the bank lets it move by the even-order term. A
+  rough scratch run at slow with the outputs driven through 2 kohm gave +5.8% from 12 mV to a 56.9 mV
+  tone. So the tone row, even with the tone, would read the mixer several per cent low at slow against
+  what the detector sees. The next step is a current-fed tone at the mixer outputs and then a replica whose
+  compression matches the mixer's under that drive.
+- **The model's pole at slow moved further from the fit** when its mixer took the resistance at the tone:
+  `signoff sim signoff/fritunedpole.toml agreement --corner slow --samples 0` gave 2.543% against 2.119%
+  in the CI run at 7729a1b. The receiver's pole wants the small-signal resistance and the detector the one
+  at the tone, so the model's mixer needs both.
+
+## Crossed dummy and tracking duty branch together (open)
+
+Verification runs of the two changes merged, 2026-12-23 (doc/runs.md, crossed dummy with the tracking
+duty branch).
+
+- **The servo's margin at tt fell to 49.9 degrees** with the 100 fF integrator, because the crossed dummy
+  and the tracking branch's higher gain at tt both raise the crossing. A 110 fF integrator gave 52.6
+  degrees at tt in a scratch copy and is now drawn; slow and fast were not rerun with it. At slow the
+  response after the 15 mV lift does not settle inside the record, and at fast the duty still drifts
+  before the step, so the row stays open at both.
+- **Slow seeds got worse.** The crossed dummy puts every tt and fast seed inside the calibrated-pole row,
+  but 5 of 8 slow seeds fall outside (0.919 to 1.149 MHz, against 3 of 8 before). At slow the servo's
+  current sources alone move a seed's Reff by about 2.5% (doc/runs.md, residue by source), and the tone
+  level compresses the mixer more there. The sense-current reversal, which would cancel the sources' part,
+  is the next step.
+- **The model's pole at slow moved to 4.99% from the fit** (2.12% before), while tt and fast improved to
+  0.60% and 0.18%. The model's mixer takes its resistance from the reff deck's windows, and at slow the
+  mixer's resistance moves most with the level, so a single resistance cannot serve both the small-signal
+  pole and the tone. Not solved.

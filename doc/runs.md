@@ -59,6 +59,59 @@ calibration testbench alone is above its share because each of its 33 cases runs
 about 4 CPU-minutes, whose length follows the servo's settling (doc/failures.md, shorter LO-running
 records); ci_cpu_budget stays on the pending list.
 
+## Crossed dummy with the tracking duty branch, 2026-12-23
+
+`signoff sim signoff/fritunedpole.toml calibration --corner C -j 2 --out build/v/cal_C` for tt, slow and
+fast, and `signoff sim signoff/fritunedpole.toml servo --corner C` and `agreement --corner C --samples 0`,
+on 2026-12-23 in a working copy with both the crossed dummy and the threshold-tracking duty branch and the
+100 fF integrator (extracted core, schematic elsewhere). The slow corner's -40 C case and the fast
+corner's 85 C case repeat their corners and gave the same figures, so they are left out of the table.
+reff_tone_error_pct here is still the DC level of 50 mV.
+
+| Case | Code | Pole (MHz) | reff_error_pct | reff_tone_error_pct | Mixer offset (uA) | settle_ns | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 25 | 0.9987 | -0.54 | -0.02 | -0.10 | 112.3 | 4.74 |
+| tt, -40 C | 36 | 1.0033 | -0.52 | -0.21 | -0.06 | 93.1 | 5.03 |
+| tt, 85 C | 18 | 0.9878 | -0.26 | -0.06 | -0.16 | 144.1 | 4.42 |
+| tt, seed 1 | 25 | 1.0065 | -1.13 | -5.06 | +9.37 | 104.6 | 4.60 |
+| tt, seed 2 | 23 | 1.0406 | -1.06 | -1.88 | +2.75 | 112.3 | 4.53 |
+| tt, seed 3 | 23 | 1.0325 | -0.36 | +0.65 | -0.97 | 114.2 | 4.34 |
+| tt, seed 4 | 28 | 0.9352 | +1.00 | +4.87 | -6.98 | 109.8 | 4.07 |
+| tt, seed 5 | 24 | 1.0205 | -1.18 | +3.10 | -7.65 | 106.9 | 4.50 |
+| tt, seed 6 | 25 | 1.0178 | -2.11 | -4.25 | +5.45 | 105.6 | 4.24 |
+| tt, seed 7 | 26 | 0.9761 | +0.13 | +0.88 | -0.90 | 111.3 | 4.24 |
+| tt, seed 8 | 27 | 0.9541 | +0.43 | +2.53 | -3.13 | 113.8 | 4.27 |
+| slow | 13 | 1.0137 | -1.32 | -1.27 | -0.03 | 87.3 | 4.30 |
+| slow, 85 C | 4 | 1.0258 | +2.50 | -2.23 | +0.49 | 169.0 | 3.86 |
+| slow, seed 1 | 11 | 1.0921 | -4.31 | -5.04 | +1.16 | 71.3 | 4.14 |
+| slow, seed 2 | 9 | 1.1493 | -4.15 | -3.38 | -1.52 | 83.5 | 4.05 |
+| slow, seed 3 | 10 | 1.0821 | -0.97 | -2.01 | +2.29 | 92.7 | 4.02 |
+| slow, seed 4 | 16 | 0.9193 | +1.82 | +5.16 | -6.06 | 95.0 | 3.70 |
+| slow, seed 5 | 11 | 1.0687 | -2.91 | -1.47 | -1.97 | 90.3 | 3.69 |
+| slow, seed 6 | 11 | 1.1156 | -5.93 | -7.26 | +2.93 | 35.0 | 3.75 |
+| slow, seed 7 | 13 | 1.0061 | -0.31 | +0.76 | -2.60 | 79.6 | 3.84 |
+| slow, seed 8 | 15 | 0.9527 | +0.76 | +2.38 | -3.12 | 93.7 | 3.69 |
+| fast | 33 | 1.0138 | -0.87 | -0.71 | -0.33 | 123.5 | 5.67 |
+| fast, -40 C | 60 | 1.0229 | -0.89 | -0.76 | -0.31 | 120.4 | 6.73 |
+| fast, seed 1 | 33 | 1.0148 | -0.81 | -5.78 | +11.22 | 119.6 | 5.31 |
+| fast, seed 2 | 31 | 1.0470 | -0.82 | -2.86 | +4.49 | 125.2 | 4.96 |
+| fast, seed 3 | 30 | 1.0630 | -0.76 | -0.20 | -1.26 | 128.7 | 4.88 |
+| fast, seed 4 | 36 | 0.9589 | -0.01 | +3.84 | -7.79 | 123.9 | 4.98 |
+| fast, seed 5 | 31 | 1.0533 | -1.11 | +1.23 | -5.85 | 121.0 | 4.97 |
+| fast, seed 6 | 33 | 1.0219 | -1.55 | -4.11 | +5.80 | 121.4 | 4.93 |
+| fast, seed 7 | 34 | 0.9939 | -0.36 | +0.20 | -1.40 | 122.1 | 4.94 |
+| fast, seed 8 | 35 | 0.9774 | -0.13 | +1.25 | -3.22 | 122.9 | 5.01 |
+
+- Calibrated pole: met at every corner and temperature end (0.988 to 1.026 MHz). Over seeds all 16 at tt
+  and fast are inside, and 5 of 8 at slow are outside (0.919 to 1.149 MHz).
+- Servo: 49.905 degrees at tt (5.9 CPU-minutes); at slow the loop script found that the response does not
+  settle inside the record after the step, and at fast that the duty still moves before it. A scratch
+  copy with a 110 fF integrator gave 52.581 degrees at tt, and that capacitor is now drawn; slow and fast
+  were not rerun with it. Drivers and servo took 1.938 mW at 2.48 GHz at tt.
+- Model's pole against the fit at code 32: 0.603% at tt, 4.985% at slow and 0.180% at fast (7.7, 6.7 and
+  9.2 CPU-minutes); model_agreement 0.235%, 2.381% and 0.004%.
+- The calibration cases took 3.7 to 6.7 CPU-minutes each, about the same as before.
+
 ## Duty servo with crossed dummy gates, 2026-12-23
 
 The servo's switching dummy is two eighth-scale mixers, the second with gate_p and gate_n swapped, so each
@@ -228,6 +281,92 @@ CPU-seconds), shows the dummy's differential level 31 uV below the copy's at 120
 at 150 ns, so the loop ends on a slow tail. With the creep taken out as a straight line, for diagnosis
 only, the fit gives 46.6 degrees with the fitted loop crossing at 7.0 MHz, against 54.7 degrees in CI
 with the quarter-scale dummy.
+
+## Tone-level runs, 2026-12-23 (not taken)
+
+`signoff sim signoff/fritunedpole.toml calibration --corner C --samples 0 -j 2 --out build/cal_C` (tt with
+-j 2, slow and fast with -j 1) on 2026-12-23 in a working copy of 1e733cc with the tone-level reff testbenches (doc/failures.md,
+tone-level comparison, built and not taken), on the extracted core, before the crossed dummy and the
+tracking duty branch. The mixer's figure at the tone is its resistance at 1 MHz
+over the half period from the negative to the positive peak. The "before" figures are the CI run at
+7729a1b, where the mixer outputs and the replica were held at DC levels.
+
+| Case | reff_error_pct (12 mV) | reff_tone_error_pct, before | reff_tone_error_pct, tone | Mixer at 12 mV, at the tone (ohm) | Replica at 12 mV, at the tone (ohm) | Tone levels (mV) | Code, pole (MHz) | settle_ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | +0.035 | +0.403 | -0.281 | 493.91, 492.37 | 493.74, 493.76 | 49.75, 35.00 | 25, 1.0024 | 71.0 |
+| tt, -40 C | +0.498 | | +0.020 | 414.33, 412.39 | 412.27, 412.31 | 49.95, 35.00 | 36, 1.0019 | 123.1 |
+| tt, 85 C | -0.219 | | -0.449 | 569.02, 567.72 | 570.27, 570.28 | 49.61, 35.00 | 18, 0.9911 | 124.4 |
+| slow | -1.273 | -0.289 | +0.176 | 559.16, 567.90 | 566.37, 566.90 | 50.30, 35.04 | 13, 1.0045 | 144.6 |
+| slow, 85 C | +0.259 | | -0.418 | 720.03, 715.31 | 718.17, 718.31 | 49.70, 35.01 | 4, 0.9991 | 169.0 |
+| fast | -0.892 | -0.999 | -1.532 | 472.94, 469.89 | 477.19, 477.20 | 49.61, 35.00 | 33, 1.0207 | 126.0 |
+| fast, -40 C | -0.763 | | -0.999 | 331.87, 331.09 | 334.42, 334.43 | 49.80, 35.00 | 60, 1.0245 | 145.4 |
+
+The slow corner's -40 C case and the fast corner's 85 C case repeat their corners and gave the same
+figures. From its 12 mV value to the
+tone the replica moves by at most +0.10% (slow), while the mixer moves by +1.56% at slow and -0.31%,
+-0.64% at tt and fast. At tt and fast the mixer reads lower at the tone because its 12 mV figure carries
+its offset current (-0.15 and -0.33 uA differential, 0.3% and 0.64% of the 12 mV current), which the
+tone's fit leaves in its constant term. The tone row is met at tt and slow and at their temperature ends,
+and missed at fast (-1.53%) and at fast and -40 C (-1.00%), where the servo settles at the end of its duty
+range and leaves the mixer below the replica.
+
+CPU of one calibration case, from the testbench's own count of its child processes:
+
+| Case | Before (CI, 7729a1b) | Tone |
+|---|---|---|
+| tt | 4.1 | 9.02 |
+| tt, -40 C and 85 C | | 10.07, 8.65 |
+| slow, slow at 85 C | | 9.19, 9.31 |
+| fast, fast at -40 C | | 10.39, 13.39 |
+| repeats of slow and fast | | 9.56, 13.41 |
+
+The mixer's record grows from 225 ns to 701 ns, the half tone period with 28 ns of approach after the
+12 mV window, and drops the replica, so it costs about 0.74 CPU-seconds a ns against about 1.0 before. The
+replica's two runs with the LO stopped take under 2 s together. A whole period of tone would cost about
+6 more CPU-minutes a case. At 33 cases the calibration testbench would take about 300 CPU-minutes in place
+of 148, and the agreement, IIP3 and rejection testbenches, which run the same record at each corner,
+about 45 more. Of those three only the agreement testbench was run with the tone, at slow: 2.543% (model pole 0.7037 MHz against the fit's 0.6862 MHz) in 14.6 CPU-minutes.
+
+## Compression by device, 2026-12-23
+
+DC sweeps of the held-on paths with the LO stopped (scratch decks on the corner headers of
+`signoff sim signoff/replica.toml replica_resistance --corner C`, extracted replica, the servo's held-on
+copy and mixer_core from their schematics, gates at vdd_lo). The mixer's path is one switch held on with
+its 200 ohm source to vcm, the held-on stand-in of one output. Each curve is fitted over 50 mV either way
+as R(v) = r0 (1 + a v + b v^2), with v the output's level from vcm. The last three columns are the
+change of the fundamental's V/I from a 12 mV tone to the level given, computed from the DC curve.
+
+| Path | Corner | r0 (ohm) | a (/V) | b (/V^2) | 35 mV tone, current drive | 50 mV tone, voltage drive | 50 mV tone, current into the bank |
+|---|---|---|---|---|---|---|---|
+| replica, one side | slow | 566.3 | +0.47 | +1.00 | +0.10% | +0.14% | |
+| replica's switch pairs | slow | 205.5 | +1.30 | +2.76 | | | |
+| servo's held-on copy, one side | slow | 2224 | +0.49 | +1.05 | +0.11% | +0.14% | |
+| mixer path, held on | slow | 283.1 | +2.16 | +9.05 | +1.16% | +0.77% | +2.06% |
+| mixer switch alone | slow | 102.7 | +5.96 | +24.95 | | | |
+| replica, one side | tt | 493.7 | +0.06 | +0.04 | +0.00% | +0.01% | |
+| replica's switch pairs | tt | 93.9 | +0.33 | +0.23 | | | |
+| mixer path, held on | tt | 246.9 | +0.60 | +1.68 | +0.17% | +0.24% | +0.33% |
+| mixer switch alone | tt | 46.9 | +3.13 | +8.86 | | | |
+| replica, one side | fast | 477.2 | +0.02 | +0.01 | +0.00% | +0.00% | |
+| mixer path, held on | fast | 238.6 | +0.24 | +0.50 | +0.04% | +0.08% | +0.09% |
+| mixer switch alone | fast | 34.8 | +1.67 | +3.43 | | | |
+
+The rsil sources do not move with the level. Everything that moves is a switch whose gate-source voltage
+the level changes. The mixer's switch has rf at its source for a positive level, and rf follows the output
+by the source's share of the path (0.64 at slow), while for a negative level the output itself is the
+source. Its a per volt follows its gm/ID at its gate drive (7.4 at 0.78 V in the slow table, 4.0 at 0.90 V
+at tt, 2.5 at 1.02 V at fast), because a triode switch's resistance moves as one over its overdrive,
+about gm/ID/2 per volt, times the body factor. The replica's and the copy's pairs sit at the vcm end, so
+only their own drop moves their source, and their a is a fifth of the mixer switch's. The copy follows the
+replica within 0.01% at every corner.
+
+The drive decides how much of a shows. Under a voltage-driven tone the odd-order part of each side cancels
+against its even-order current (b - a^2), under a pure current drive it adds (b + a^2). At the detector the
+mixer outputs are driven by the injection cell's current into the bank, whose DC is set by the mixer alone,
+so each output's mean moves by about a A^2/2 and the mixer's path compresses +2.06% at slow, where the
+reff testbench's 25 ohm drive gives +0.77%. The replica's path stays below +0.2% at every corner and drive.
+A scratch run of the switching mixer at slow with its outputs driven through 2 kohm gave +5.8% from
+12 mV to a 56.9 mV tone, against +1.56% to 50.3 mV through 25 ohm (doc/failures.md).
 
 ## Sign-off run of 2026-12-23, at commit d2ff4b7
 
