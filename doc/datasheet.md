@@ -33,8 +33,8 @@ replica's.
 | Calibrate | cal_en rising, RF quiet | detector powered, 2 us wait, six bit trials, cal_done high, detector off |
 | Manual code | test_code_en high | code follows test_code[5:0] at once |
 
-The servo settles within 150 ns of lo_en rising at tt, slow and fast (servo_settle row), though at slow its
-duty node keeps a slow ramp (below).
+The servo settles within 150 ns of lo_en rising at tt, slow and fast (servo_settle row: 112, 87 and
+124 ns in the runs marked * under Results).
 
 ## Ports and what the IP needs
 
@@ -111,22 +111,25 @@ Every figure comes from the sign-off run of `.ci/run` on a fresh clone of commit
 (doc/runs.md). "Extracted" means that mixer_core, replica, attenuator and cap_bank are simulated from their
 drawn layouts (capacitance only), the rest as schematic with junction areas and estimated wire loads.
 "Model" means the Verilog-A model with the controller through d_cosim, with every parameter from block runs
-on those netlists at the same corner and seed.
+on those netlists at the same corner and seed. Rows marked * come instead from `signoff sim` runs of
+2026-12-23 on the servo with the crossed dummy, the threshold-tracking duty branch and the 100 fF
+integrator (the phase margin at tt with the 110 fF now drawn), doc/runs.md; the others predate those
+changes.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.07 dB | 15.07 dB | 15.18 dB | extracted |
-| Mixer pole after calibration | 0.92 to 1.08 MHz | 0.994 | 1.000 | 1.016 | model |
-| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 0.994, 0.983 | 1.000, 1.004 | 1.018, 1.016 | model |
-| The same over 8 mismatch seeds | 0.92 to 1.08 MHz | 0.790 to 1.170 | 0.817 to 1.169 | 0.903 to 1.114 | model (missed) |
+| Mixer pole after calibration * | 0.92 to 1.08 MHz | 0.999 | 1.014 | 1.014 | model |
+| The same at -40 C and 85 C * | 0.92 to 1.08 MHz | 1.003, 0.988 | 1.014, 1.026 | 1.023, 1.014 | model |
+| The same over 8 mismatch seeds * | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | model (missed at slow) |
 | Calibration time | at most 100 us (50 us stretch) | 21.6 us | 21.6 us | 21.6 us | model |
 | Rejection at 5 MHz at the searched code | at least 32 dB | 41.7 dB (code 25) | 44.3 dB (code 13) | 39.3 dB (code 33) | extracted |
 | Out-of-band IIP3, tones at 5.0 and 10.5 MHz | at least -15 dBVrms | +7.6 dBVrms | +5.2 dBVrms | +9.0 dBVrms | model |
-| Model's corner against transistors, code 32 | within 5% | 0.51% | 1.07% | 0.34% | model, extracted |
-| Model's pole against a transistor fit, code 32 (project row) | within 2% | 1.39% | 2.12% | 1.02% | model, extracted (missed at slow) |
+| Model's corner against transistors, code 32 * | within 5% | 0.24% | 2.38% | 0.00% | model, extracted |
+| Model's pole against a transistor fit, code 32 (project row) * | within 2% | 0.60% | 4.99% | 0.18% | model, extracted (missed at slow) |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | extracted |
 | CMFB phase margin | at least 50 deg | 90.1 | 90.4 | 89.8 | schematic |
-| Duty servo phase margin | at least 50 deg | 54.7 | no fit | no fit | extracted (missed at slow and fast) |
+| Duty servo phase margin * | at least 50 deg | 52.6 (110 fF) | no fit | no fit | extracted (missed at slow and fast) |
 | Start-up | at most 10 us | 1.68 us | 2.01 us | 1.53 us | schematic |
 | Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | extracted |
 | Input noise at 500 kHz, estimate from .noise | at most 25 nV/rtHz (stretch) | 21.3 | | | schematic |
@@ -172,10 +175,10 @@ on the pending list (doc/runs.md).
 
 ## Limits of this design
 
-- The duty servo settles at the ends of its duty range at slow and fast, so its phase margin cannot be
-  fitted there, and at slow its duty node is still ramping at the end of the 225 ns reff record.
-- The drivers' mismatch gives the switching mixer and the servo's dummy an offset current, and over
-  mismatch seeds the calibrated pole leaves its row in 11 of 24 seeds.
-- The model takes the mixer's resistance between two DC levels of the reff testbench, where the servo is
-  not settled at slow, and there its pole lies 2.1% from a transistor fit.
+- The duty servo's step gives no phase margin at slow and fast: at slow the response does not settle
+  inside the record, and at fast the duty still drifts before the step.
+- Over mismatch seeds the calibrated pole stays inside its row at tt and fast but leaves it in 5 of 8
+  seeds at slow, where the servo's current sources and the mixer's own switches set the residue.
+- The model takes the mixer's resistance from the reff testbench's DC levels, and at slow, where the
+  mixer's resistance moves most with the level, its pole lies 5.0% from a transistor fit.
 - The replica is compared with the mixer at DC levels equal to the tone's peak, not with the 1 MHz tone.
