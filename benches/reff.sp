@@ -36,8 +36,9 @@ xrsource rf_source rf 0 rsil w=2u l=56.4u b=0
 * level reversed, then at 160 ns the right way round, then stepped at 172 ns to 50 mV, the peak
 * level of the calibration tone. The replica gets about 25 uA and then 100 uA through 20 kohm,
 * which puts it at the same levels at tt. At slow the cold rsil feed and the higher replica put it
-* at about 15.7 and 68.5 mV, which the model's compression fit takes as they are. The zero-volt sources measure the currents that reach each
-* block, and the ratio of mean voltage to mean current is Reff at each level.
+* at about 15.7 and 68.5 mV, which the model's compression fit takes as they are. The zero-volt
+* sources measure the currents that reach each block, and the ratio of mean voltage to mean current
+* is Reff at each level.
 * The level resistors are low so that the outputs follow the reversal within about 1 ns on the
 * bank's 318 pF. With 25 ohm the reversed window would still be on the outputs' 8 ns ramp.
 vlevel_p level_p 0 pwl(0 0.2875 160n 0.2875 160.5n 0.3125 172n 0.3125 173n 0.3525)

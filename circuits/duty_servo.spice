@@ -75,15 +75,18 @@ xbn1 xn gate_p rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=
 xbp0 xp gate_n rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 xbp1 xp gate_n rfb vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
 * SOURCES
-* 1580 ohm each, two quarter-width units in series, since rsil is at its 0.5 um minimum width.
+* 1580 ohm each, two quarter-width units in series, since rsil is at its 0.5 um minimum width. No
+* wire capacitor at rfa and rfb: the units already give each node 10.7 fF at 2.4 GHz against the
+* mixer's rf node over eight, 10.2 fF.
 xra0 rfa ra vss rsil w=0.5u l=56.4u b=0
 xra1 ra vcm vss rsil w=0.5u l=56.4u b=0
 xrb0 rfb rb vss rsil w=0.5u l=56.4u b=0
 xrb1 rb vcm vss rsil w=0.5u l=56.4u b=0
 
 * HELD-ON COPIES
-* Four series pairs of the 1.75 um unit a side conduct like two units, half of the four that each
-* dummy output has, at four times that gate area, and the source is twice the two dummies' 790 ohm.
+* Four series pairs of the 1.75 um unit a side conduct like two units, as many as each dummy output
+* has on at any time, at four times that gate area, with the same 1580 ohm source. Each output of
+* the dummies conducts on both phases, so its mean resistance equals the copy's.
 * The replica is built the same way, with the pairs at the vcm end, so both static switches carry
 * the same systematic error.
 xrcp0 yp cpr vss rsil w=0.5u l=56.4u b=0

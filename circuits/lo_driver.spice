@@ -28,19 +28,17 @@ xne n2s en vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u
 * it less through the pull-down branch.
 xpa n2 n1 n2d vdd_lo sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpd n2d duty vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* The pull-down branch is limited by xnt, whose gate follows the switches' overdrive, so it is
-* nearly off at slow (ss, -40 C) and strongest at fast. That moves the duty range with the
-* switch threshold and keeps the servo near mid-supply at every corner.
+* The pull-down branch is limited by xnt, whose gate sits one PMOS diode below vdd_lo, so its
+* overdrive (vdd_lo less both thresholds) falls with the switches' own. It is nearly off at slow
+* (ss, -40 C) and strongest at fast, which moves the duty range with the switch threshold.
 xna n2 n1 n2t vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnd n2t duty n2u vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xnt n2u track vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * THRESHOLD TRACKING BIAS
-* A PMOS diode, a diode-connected switch unit and 60 kohm of rsil in series. track sits at
-* vdd_lo less a PMOS threshold, and the current that sets it follows vdd_lo less both
-* thresholds: about 0.9 uA at slow, 3.2 uA at tt and 5.9 uA at fast. The switch unit's source
-* rides on the resistor near vcm, as the mixer's does. The stack is cut while lo_en is low, so
-* the pull-down branch cannot fight the enable pull-up.
+* A PMOS diode, a diode-connected switch unit and 60 kohm of rsil in series carry about 0.9 uA at
+* slow, 3.2 uA at tt and 5.9 uA at fast. The stack is cut while lo_en is low, so the pull-down
+* branch cannot fight the enable pull-up.
 xke kt lo_off vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkp track track kt vdd_lo sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkn track track ks vss sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u

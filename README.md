@@ -38,39 +38,35 @@ Two choices set this design apart from a passive mixer driven by a small sine:
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of commit 7729a1b on 2026-12-23 (doc/runs.md). Its
-whole-circuit sign-off ended SIGNOFF FAIL on one row whose pending entry had been dropped too early
-(model_pole_agreement at slow), which is back on the pending list. The four drawn cells (mixer_core, replica, attenuator and
+The figures below come from `.ci/run` on a fresh clone of commit feb787f on 2026-12-23 (doc/runs.md), which
+ended SIGNOFF OPEN with 23 of 29 rows met. The four drawn cells (mixer_core, replica, attenuator and
 cap_bank) are simulated from their extracted layouts, and every other block from its schematic with
 junction areas and estimated wire loads. "Model" rows come from the Verilog-A model with the controller
 through d_cosim, whose parameters come from block runs on the same netlists at the same corner and seed.
-Rows marked open stand on the pending list with their reasons. Rows marked * come instead from `signoff sim`
-runs of 2026-12-23 on the servo with the crossed dummy and the threshold-tracking duty branch and the
-100 fF integrator (the phase margin at tt with the 110 fF now drawn), doc/runs.md; the others predate
-those changes.
+Rows marked open stand on the pending list with their reasons.
 
 | Figure | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.07 dB | 15.07 dB | 15.18 dB | met |
-| Mixer pole after calibration (model) * | 0.92 to 1.08 MHz | 0.999 (code 25) | 1.014 (code 13) | 1.014 (code 33) | met |
-| The same at -40 C and 85 C (model) * | 0.92 to 1.08 MHz | 1.003, 0.988 | 1.014, 1.026 | 1.023, 1.014 | met |
-| The same over 8 mismatch seeds (model) * | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | open at slow |
+| Conversion gain at 500 kHz, code 32 | at least 10 dB | 14.70 dB | 14.26 dB | 14.73 dB | met |
+| Mixer pole after calibration (model) | 0.92 to 1.08 MHz | 0.999 (code 25) | 1.013 (code 13) | 1.014 (code 33) | met |
+| The same at -40 C and 85 C (model) | 0.92 to 1.08 MHz | 1.003, 0.987 | 1.013, 1.065 | 1.022, 1.014 | met |
+| The same over 8 mismatch seeds (model) | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | open at slow |
 | Calibration time (model; 50 us stretch) | at most 100 us | 21.6 us | 21.6 us | 21.6 us | met |
-| Rejection at 5 MHz at the searched code | at least 32 dB | 41.7 dB | 44.3 dB | 39.3 dB | met |
-| Out-of-band IIP3, 5.0 and 10.5 MHz (model) | at least -15 dBVrms | +7.6 dBVrms | +5.2 dBVrms | +9.0 dBVrms | met |
-| Model corner against transistors, code 32 * | within 5% | 0.24% | 2.38% | 0.00% | met |
-| Model pole against the transistor fit, code 32 (project row) * | within 2% | 0.60% | 4.99% | 0.18% | open at slow |
+| Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB | 44.4 dB | 39.3 dB | met |
+| Out-of-band IIP3, 5.0 and 10.5 MHz (model) | at least -15 dBVrms | +7.5 dBVrms | +5.1 dBVrms | +9.0 dBVrms | met |
+| Model corner against transistors, code 32 | within 5% | 0.29% | 4.85% | 0.00% | met |
+| Model pole against the transistor fit, code 32 (project row) | within 2% | 0.75% | 9.91% | 0.17% | open at slow |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | met |
 | Detector balance at the tone's level (project row) | within 1 code | +0.03 | -0.11 | +0.06 | met |
 | CMFB phase margin, worst loop | at least 50 deg | 90.1 deg | 90.4 deg | 89.8 deg | met |
-| Duty servo phase margin, from the closed loop's step * | at least 50 deg | 52.6 deg (110 fF) | no fit | no fit | open at slow and fast |
+| Duty servo phase margin, from the closed loop's step | at least 50 deg | 52.6 deg | 67.4 deg | no fit | open at fast |
 | Start-up to every common mode within 10 mV | at most 10 us | 1.68 us | 2.01 us | 1.53 us | met |
-| Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | met |
+| Power at 2.48 GHz, detector off | at most 2.5 mW | 2.08 mW |  |  | met |
 | Input noise at 500 kHz, estimate from .noise (stretch) | at most 25 nV/rtHz | 21.3 nV/rtHz | | | met |
-| Mixer Reff against the replica, 12 mV (project row) * | within 0.5% | -0.54% | -1.32% | -0.87% | open |
-| The same at 50 mV DC, the tone's peak (project row) * | within 1% | -0.02% | -1.27% | -0.71% | open at slow |
-| The same over 8 mismatch seeds at tt (project row) * | within 1% | -2.1% to +1.0% | | | open |
-| Servo settling after lo_en (project row) * | at most 150 ns | 112 ns | 87 ns | 124 ns | met |
+| Mixer Reff against the replica, 12 mV (project row) | within 0.5% | -0.52% | -1.34% | -0.84% | open |
+| The same at 50 mV DC, the tone's peak (project row) | within 1% | -0.03% | -1.26% | -0.70% | open at slow |
+| The same over 8 mismatch seeds at tt (project row) | within 1% | -2.1% to +1.1% |  |  | open |
+| Servo settling after lo_en (project row) | at most 150 ns | 116 ns | 95 ns | 126 ns | met |
 | Controller testbench failures, unknown outputs after reset | none | 0, 0 | | | met |
 | Flow violations; worst slack at slow and fast with 5% derate | 0; at least 0 ns | 0; 0.342 ns; 0.112 ns | | | met |
 

@@ -33,8 +33,8 @@ replica's.
 | Calibrate | cal_en rising, RF quiet | detector powered, 2 us wait, six bit trials, cal_done high, detector off |
 | Manual code | test_code_en high | code follows test_code[5:0] at once |
 
-The servo settles within 150 ns of lo_en rising at tt, slow and fast (servo_settle row: 112, 87 and
-124 ns in the runs marked * under Results).
+The servo settles within 150 ns of lo_en rising at tt, slow and fast (servo_settle row: 116, 95 and
+126 ns in the run named under Results).
 
 ## Ports and what the IP needs
 
@@ -107,31 +107,28 @@ biquad fitted from its transistor .ac at that corner.
 
 ## Results
 
-Every figure comes from the sign-off run of `.ci/run` on a fresh clone of commit 7729a1b, 2026-12-23
+Every figure comes from the sign-off run of `.ci/run` on a fresh clone of commit feb787f, 2026-12-23
 (doc/runs.md). "Extracted" means that mixer_core, replica, attenuator and cap_bank are simulated from their
 drawn layouts (capacitance only), the rest as schematic with junction areas and estimated wire loads.
 "Model" means the Verilog-A model with the controller through d_cosim, with every parameter from block runs
-on those netlists at the same corner and seed. Rows marked * come instead from `signoff sim` runs of
-2026-12-23 on the servo with the crossed dummy, the threshold-tracking duty branch and the 100 fF
-integrator (the phase margin at tt with the 110 fF now drawn), doc/runs.md; the others predate those
-changes.
+on those netlists at the same corner and seed.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| Conversion gain at 500 kHz, code 32 | at least 10 dB | 15.07 dB | 15.07 dB | 15.18 dB | extracted |
-| Mixer pole after calibration * | 0.92 to 1.08 MHz | 0.999 | 1.014 | 1.014 | model |
-| The same at -40 C and 85 C * | 0.92 to 1.08 MHz | 1.003, 0.988 | 1.014, 1.026 | 1.023, 1.014 | model |
-| The same over 8 mismatch seeds * | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | model (missed at slow) |
+| Conversion gain at 500 kHz, code 32 | at least 10 dB | 14.70 dB | 14.26 dB | 14.73 dB | extracted |
+| Mixer pole after calibration | 0.92 to 1.08 MHz | 0.999 | 1.013 | 1.014 | model |
+| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 1.003, 0.987 | 1.013, 1.065 | 1.022, 1.014 | model |
+| The same over 8 mismatch seeds | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | model (missed at slow) |
 | Calibration time | at most 100 us (50 us stretch) | 21.6 us | 21.6 us | 21.6 us | model |
-| Rejection at 5 MHz at the searched code | at least 32 dB | 41.7 dB (code 25) | 44.3 dB (code 13) | 39.3 dB (code 33) | extracted |
-| Out-of-band IIP3, tones at 5.0 and 10.5 MHz | at least -15 dBVrms | +7.6 dBVrms | +5.2 dBVrms | +9.0 dBVrms | model |
-| Model's corner against transistors, code 32 * | within 5% | 0.24% | 2.38% | 0.00% | model, extracted |
-| Model's pole against a transistor fit, code 32 (project row) * | within 2% | 0.60% | 4.99% | 0.18% | model, extracted (missed at slow) |
+| Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB | 44.4 dB | 39.3 dB | extracted |
+| Out-of-band IIP3, tones at 5.0 and 10.5 MHz | at least -15 dBVrms | +7.5 dBVrms | +5.1 dBVrms | +9.0 dBVrms | model |
+| Model's corner against transistors, code 32 | within 5% | 0.29% | 4.85% | 0.00% | model, extracted |
+| Model's pole against a transistor fit, code 32 (project row) | within 2% | 0.75% | 9.91% | 0.17% | model, extracted (missed at slow) |
 | Wrong detector decisions at target -2 and +2 | none | 0 | 0 | 0 | extracted |
 | CMFB phase margin | at least 50 deg | 90.1 | 90.4 | 89.8 | schematic |
-| Duty servo phase margin * | at least 50 deg | 52.6 (110 fF) | no fit | no fit | extracted (missed at slow and fast) |
+| Duty servo phase margin | at least 50 deg | 52.6 deg | 67.4 deg | no fit | extracted (missed at fast) |
 | Start-up | at most 10 us | 1.68 us | 2.01 us | 1.53 us | schematic |
-| Power at 2.48 GHz, detector off | at most 2.5 mW | 1.95 mW | | | extracted |
+| Power at 2.48 GHz, detector off | at most 2.5 mW | 2.08 mW |  |  | extracted |
 | Input noise at 500 kHz, estimate from .noise | at most 25 nV/rtHz (stretch) | 21.3 | | | schematic |
 | Controller testbench failures; unknown outputs after reset | none | 0; 0 | | | logic |
 | Flow violations; worst slack at slow and fast with 5% derate | 0; at least 0 ns | 0; 0.342 ns; 0.112 ns | | | routed controller |
@@ -180,5 +177,5 @@ on the pending list (doc/runs.md).
 - Over mismatch seeds the calibrated pole stays inside its row at tt and fast but leaves it in 5 of 8
   seeds at slow, where the servo's current sources and the mixer's own switches set the residue.
 - The model takes the mixer's resistance from the reff testbench's DC levels, and at slow, where the
-  mixer's resistance moves most with the level, its pole lies 5.0% from a transistor fit.
+  mixer's resistance moves most with the level, its pole lies 9.9% from a transistor fit.
 - The replica is compared with the mixer at DC levels equal to the tone's peak, not with the 1 MHz tone.

@@ -605,3 +605,10 @@ duty branch).
   0.60% and 0.18%. The model's mixer takes its resistance from the reff deck's windows, and at slow the
   mixer's resistance moves most with the level, so a single resistance cannot serve both the small-signal
   pole and the tone. Not solved.
+- **The 110 fF integrator moved the model's pole agreement at slow** from 4.99% to 9.91% in the CI run at
+  feb787f, while the model's pole stayed at 0.710 MHz: the slower servo is still moving in the fixed-path
+  fit's record at slow, which moves the fit. It also raised the margin at slow to 67.4 degrees. Not
+  changed; the fit's record must start from a settled servo.
+- **The tracking duty branch lowered the receive gain** by 0.4 to 0.8 dB (14.26 to 14.73 dB in the CI run at
+  feb787f, against 15.07 to 15.18 dB before), still 4 dB above the limit. Its cause was not looked into.
+

@@ -59,6 +59,46 @@ calibration testbench alone is above its share because each of its 33 cases runs
 about 4 CPU-minutes, whose length follows the servo's settling (doc/failures.md, shorter LO-running
 records); ci_cpu_budget stays on the pending list.
 
+## CI run of 2026-12-23, at commit feb787f
+
+`.ci/run` on a fresh clone of feb787f with an empty HOME, CI=true, on 8 cores with nothing else running:
+exit 0 in 67 min 18 s of wall time and 24,376 s of user time (about 406 CPU-minutes), 179 tests passed.
+attenuator, mixer_core and replica SIGNOFF PASS, cap_bank SIGNOFF OPEN (MIM.gR), fritunedpole SIGNOFF
+OPEN with 23 of 29 rows met and 3 of 3 faults caught (676 s). The core is extracted, the rest schematic;
+the calibrated-pole, IIP3 and corner rows are the model's. README and the datasheet quote this run.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| gain at 500 kHz, code 32 (dB) | 14.695 | 14.257 | 14.726 |
+| calibrated pole (MHz), code | 0.9988, 25 | 1.0134, 13 | 1.0137, 33 |
+| pole at -40 C and 85 C (MHz) | 1.0032, 0.9874 | 1.0134, 1.0650 | 1.0219, 1.0137 |
+| pole over 8 seeds (MHz) | 0.935 to 1.041 | 0.919 to 1.149 (5 out) | 0.959 to 1.063 |
+| reff_error_pct, reff_tone_error_pct (%) | -0.52, -0.03 | -1.34, -1.26 | -0.84, -0.70 |
+| settle_ns | 116.1 | 95.0 | 125.8 |
+| servo phase margin (deg) | 52.581 | 67.391 | no fit |
+| model_pole_agreement, model_agreement (%) | 0.750, 0.290 | 9.911, 4.851 | 0.168, 0.001 |
+| rejection at 5 MHz (dB) | 41.813 | 44.406 | 39.340 |
+| IIP3 (dBVrms) | 7.549 | 5.139 | 8.965 |
+| detector wrong decisions, balance (codes) | 0, +0.033 | 0, -0.105 | 0, +0.061 |
+
+Power 2.084 mW at tt, CMFB margin 89.8 deg at worst, start-up 2.01 us at worst, noise 21.29 nV/rtHz.
+The new duty branch lowered the gain by 0.4 to 0.8 dB against the run at 7729a1b.
+
+CPU against the plan's table (core-minutes, from each testbench's own count of its child processes;
+the rest from the run's total):
+
+| Testbench | Plan | This run |
+|---|---|---|
+| receive | 45 | 82.6 |
+| rejection | 15 | 29.4 |
+| calibration | 80 | 183.7 |
+| iip3, agreement | 13 | 44.6 |
+| detector | 12 | 14.8 |
+| servo, power and the other plain decks, logic, flow, layout, faults | 45 | about 51 |
+| total | 210 | about 406 |
+
+No long background run (offset tone, full-LO decision) was started in this session.
+
 ## Crossed dummy with the tracking duty branch, 2026-12-23
 
 `signoff sim signoff/fritunedpole.toml calibration --corner C -j 2 --out build/v/cal_C` for tt, slow and
