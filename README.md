@@ -49,7 +49,7 @@ Rows marked open stand on the pending list with their reasons.
 |---|---|---|---|---|---|
 | Conversion gain at 500 kHz, code 32 | at least 10 dB | 14.70 dB | 14.26 dB | 14.73 dB | met |
 | Mixer pole after calibration (model) | 0.92 to 1.08 MHz | 0.999 (code 25) | 1.013 (code 13) | 1.014 (code 33) | met |
-| The same at -40 C and 85 C (model) | 0.92 to 1.08 MHz | 1.003, 0.987 | 1.013, 1.065 | 1.022, 1.014 | met |
+| The same, searched at -40 C and at 85 C (model) | 0.92 to 1.08 MHz | 1.003, 0.987 | 1.013, 1.065 | 1.022, 1.014 | met |
 | The same over 8 mismatch seeds (model) | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | open at slow |
 | Calibration time (model; 50 us stretch) | at most 100 us | 21.6 us | 21.6 us | 21.6 us | met |
 | Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB | 44.4 dB | 39.3 dB | met |
@@ -74,6 +74,10 @@ At code 32 the untrimmed mixer pole of the model's block runs is 0.885 MHz at tt
 1.032 MHz at fast, and over the four process and temperature ends it spans 0.561 MHz (ss, 85 C) to
 1.462 MHz (ff, -40 C), where the small-signal target lies 4.1 codes above code 0 and 1.4 codes below
 code 63. The datasheet (doc/datasheet.md) gives the curves.
+
+A held code keeps the pole inside its row only near the temperature and supply of its search, so cal_en
+must be raised at every power-up, and again after the supply changes or once the temperature has moved by
+more than 5 C since the last search (datasheet, Calibration).
 
 The four drawn cells pass DRC and LVS, except that the bank exceeds the kit's recommended MIM area on a
 chip (MIM.gR), which no layout of the 2 x 540 pF that the 200 ohm source and the 1 MHz pole need can meet.

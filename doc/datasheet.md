@@ -30,11 +30,12 @@ replica's.
 |---|---|---|
 | LO off | lo_en low | both switches held on, both mixer outputs and the biquad input at vcm; the IP powers up so |
 | Receive | lo_en high, cal_en low | LO running, code held (32 with bypass high, else the calibrated code), detector off |
-| Calibrate | cal_en rising, RF quiet | detector powered, 2 us wait, six bit trials, cal_done high, detector off |
+| Calibrate | cal_en rising, RF quiet | detector powered, 2 us wait, six bit trials, cal_done high, detector off; repeat after a change of temperature or supply (Calibration) |
 | Manual code | test_code_en high | code follows test_code[5:0] at once |
 
 The servo settles within 150 ns of lo_en rising at tt, slow and fast (servo_settle row: 116, 95 and
-126 ns in the run named under Results).
+126 ns in the run named under Results). At ss, 1.08 V, 85 C the duty rings after lo_en and settles later
+than this.
 
 ## Ports and what the IP needs
 
@@ -95,6 +96,15 @@ The search powers the detector, waits 2 us, and for each bit from 5 down to 0 se
 keeps the bit when the mixer node reads larger. It ends 21.6 us after cal_en. The attenuator sits 0.55%
 below 1/sqrt(2), half an LSB, so that the truncating search ends centred on the pole.
 
+The search trims the pole at the temperature and supply at which it runs. The code is then held, and at a
+held code the pole follows the untrimmed spread above (1.057, 0.885 and 0.767 MHz at -40, 27 and 85 C at
+tt). A code held while the temperature moves from 27 C to either end leaves 0.92 to 1.08 MHz. Raise cal_en
+at every power-up, and again after the supply changes or once the temperature has moved by more than 5 C
+since the last search. The 5 C comes from the model's figures of the run named under Results. At a held
+code the pole moves by about 0.3% for each degree (0.29% at tt from 27 to -40 C, 0.33% with ff transistors
+and 1.32 V from 85 to -40 C), and the search itself lands up to 6.5% from 1 MHz (1.065 MHz at slow, 85 C),
+which leaves 1.5% of the 8% window.
+
 ![Code during a search at tt](datasheet/search.png)
 
 Each trial is drawn from the start of its integration, 1 us after the controller sets its code.
@@ -117,7 +127,7 @@ on those netlists at the same corner and seed.
 |---|---|---|---|---|---|
 | Conversion gain at 500 kHz, code 32 | at least 10 dB | 14.70 dB | 14.26 dB | 14.73 dB | extracted |
 | Mixer pole after calibration | 0.92 to 1.08 MHz | 0.999 | 1.013 | 1.014 | model |
-| The same at -40 C and 85 C | 0.92 to 1.08 MHz | 1.003, 0.987 | 1.013, 1.065 | 1.022, 1.014 | model |
+| The same, searched at -40 C and at 85 C | 0.92 to 1.08 MHz | 1.003, 0.987 | 1.013, 1.065 | 1.022, 1.014 | model |
 | The same over 8 mismatch seeds | 0.92 to 1.08 MHz | 0.935 to 1.041 | 0.919 to 1.149 | 0.959 to 1.063 | model (missed at slow) |
 | Calibration time | at most 100 us (50 us stretch) | 21.6 us | 21.6 us | 21.6 us | model |
 | Rejection at 5 MHz at the searched code | at least 32 dB | 41.8 dB | 44.4 dB | 39.3 dB | extracted |
@@ -172,8 +182,10 @@ on the pending list (doc/runs.md).
 
 ## Limits of this design
 
-- The duty servo's step gives no phase margin at slow and fast: at slow the response does not settle
-  inside the record, and at fast the duty still drifts before the step.
+- The duty servo's step gives 52.6 degrees of phase margin at tt and 67.4 degrees at slow, and no fit at
+  fast, where the duty still drifts before the step. At 85 C the duty rings after lo_en at tt and at 1.08 V
+  with ss and ff transistors, most at ss, so the margin at those crossings is below 50 degrees. No step run
+  of this servo was made at those crossings.
 - Over mismatch seeds the calibrated pole stays inside its row at tt and fast but leaves it in 5 of 8
   seeds at slow, where the servo's current sources and the mixer's own switches set the residue.
 - The model takes the mixer's resistance from the reff testbench's DC levels, and at slow, where the

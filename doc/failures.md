@@ -612,3 +612,15 @@ duty branch).
 - **The tracking duty branch lowered the receive gain** by 0.4 to 0.8 dB (14.26 to 14.73 dB in the CI run at
   feb787f, against 15.07 to 15.18 dB before), still 4 dB above the limit. Its cause was not looked into.
 
+## Held code and the hot crossings (documents)
+
+- **A held code does not follow temperature.** At a held code the pole follows the untrimmed spread
+  (1.057, 0.885 and 0.767 MHz at -40, 27 and 85 C at tt, model, CI run at feb787f), so a code searched at
+  27 C and held to either temperature end leaves 0.92 to 1.08 MHz. The calibration testbench searches
+  afresh at each temperature end and never holds a code, and the documents said only that the pole is
+  tuned at power-up. The datasheet and README now ask for a new search after a supply change or 5 C of
+  temperature. No circuit change.
+- **The duty servo rings at ss, 1.08 V, 85 C (open).** Whole-circuit runs at the hot crossings, made
+  outside the project's recorded runs, showed the duty ringing after lo_en, most with ss transistors, less
+  at tt and with ff transistors at 1.08 V. The sign-off corners ring little or not at all. The servo's
+  step has not been run at those crossings. The pending list and the datasheet now say so.
